@@ -1,0 +1,268 @@
+*==============================================================================
+* vibra_peakdet.spice  peak detector with tracking hold and armed comparator
+*==============================================================================
+
+*------------------------------------------------------------------------------
+* Tracking loop
+*------------------------------------------------------------------------------
+
+* The filtered input is shifted down by an nMOS follower before the loop and
+* the comparator, so that both run with pMOS pairs and the charger keeps its
+* headroom while the filter sits at the supply (VR above VST, up to 4.8 V).
+* Both see the same shifted node, so the shift drops out of the detection.
+.subckt vibra_peakdet_track INP RS INN HOLD RESET VHI VSS VBN PBL
+
+* local pMOS bias, 4 nA, referred to the supply of the loop
+XMPB   PBL    PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPBS1 PBL    VBN    NPB1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPBS2 NPB1   VBN    NPB2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPBS3 NPB2   VBN    NPB3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPBS4 NPB3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* level shift, 4 nA
+XMF    VHI    INP    RS     VSS   sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMFS1  RS     VBN    NFS1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFS2  NFS1   VBN    NFS2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFS3  NFS2   VBN    NFS3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFS4  NFS3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail and input pair
+XMT    TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1   NA     RS     TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI2   NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Loads and mirrors. The push copy is one unit stronger (5:4), so the hold
+* settles about 8 mV below RS and the charger is firmly off once RS turns
+* down.
+XMLA1  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA2  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA3  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA4  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB1  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB2  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB3  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB4  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL1  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL2  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL3  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL4  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH1  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH2  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH3  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH4  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH5  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC   NC     NC     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNG   NG     NC     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* charger mirror, 1:2
+XMDG   NG     NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1   HOLD   NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2   HOLD   NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold, 5 pF
+XCH    HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Droop sink of about 70 pA. It sets the charger current, and with it the
+* second pole, while the loop rests, and keeps the droop near 15 V/s.
+XMD1   HOLD   VBN    ND1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2   ND1    VBN    ND2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3   ND2    VBN    ND3    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD4   ND3    VBN    ND4    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD5   ND4    VBN    ND5    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD6   ND5    VBN    ND6    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD7   ND6    VBN    ND7    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD8   ND7    VBN    ND8    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD9   ND8    VBN    ND9    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD10  ND9    VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reset
+XMRH   HOLD   RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load
+CW1    HOLD   VSS    20f
+CW2    NG     VSS    5f
+CW3    RS     VSS    10f
+
+.ends vibra_peakdet_track
+
+*------------------------------------------------------------------------------
+* Hysteretic comparator
+*------------------------------------------------------------------------------
+
+* OUT (supply level) rises once INP has fallen below INN by 15 mV (10 mV with
+* the inputs 1 V under the supply) and falls again between -1 and -5 mV. The
+* pair ratio 5:6 sets the centre and the cross-coupled loads (9:8) the
+* hysteresis. The release below zero lets the comparator clear while the hold
+* tracks 8 mV under the input.
+.subckt vibra_peakdet_comp INP INN OUT VHI VSS PBL VBN
+
+* tail and input pair
+XMT    TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP1  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP2  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP3  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP4  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP5  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN1  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN2  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN3  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN4  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN5  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN6  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* diode and cross-coupled loads
+XMDA1  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA2  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA3  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA4  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA5  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA6  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA7  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA8  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB1  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB2  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB3  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB4  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB5  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB6  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB7  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDB8  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA1  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA2  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA3  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA4  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA5  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA6  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA7  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA8  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXA9  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB1  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB2  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB3  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB4  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB5  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB6  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB7  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB8  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB9  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output stage
+XMOA1  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOA2  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOA3  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOA4  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOB1  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOB2  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOB3  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOB4  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOP   NO     NO     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOO   OUT    NO     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Holds OUT low while the comparator has no supply.
+XMK1   OUT    VBN    NK1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2   NK1    VBN    NK2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK3   NK2    VBN    NK3    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK4   NK3    VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load
+CW1    OUT    VSS    5f
+
+.ends vibra_peakdet_comp
+
+*------------------------------------------------------------------------------
+* Peak detector
+*------------------------------------------------------------------------------
+
+.subckt vibra_peakdet VR VHI VST VSS VBN VBP RESET PEAK
+
+* RC filter, 3.2 Mohm and 9.8 pF (5 kHz)
+XRF1   VR     NF1    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
+XRF2   NF1    NF2    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
+XRF3   NF2    NF3    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
+XRF4   NF3    NF4    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
+XRF5   NF4    NF5    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
+XRF6   NF5    NF6    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
+XRF7   NF6    NF7    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
+XRF8   NF7    VRF    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
+XCF    VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XMRF   VRF    RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Local supply VPD = max(VHI, VR). The selectors of VHI leave a dead zone of
+* one pMOS threshold around VST in which VHI sags below VR, and the loop and
+* comparator need their supply at or above the filter. A common-gate
+* comparator, free of that threshold, picks the higher rail instead.
+XMPR   NPG    NPG    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPRS1 NPG    VBN    NPR1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPRS2 NPR1   VBN    NPR2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPRS3 NPR2   VBN    NPR3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPRS4 NPR3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC   NPC    NPG    VR     VR    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCS1 NPC    VBN    NPS1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCS2 NPS1   VBN    NPS2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCS3 NPS2   VBN    NPS3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCS4 NPS3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long channels hold the crowbar current while VR crosses VHI slowly
+XMPI1  NPB1   NPC    VPD    VPD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI1  NPB1   NPC    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI2  NPB2   NPB1   VPD    VPD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI2  NPB2   NPB1   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSR  VPD    NPB1   VR     VPD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPSH  VPD    NPB2   VHI    VPD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCPD   VPD    VSS    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* loop and comparator
+XTRACK VRF    RS     HOLD   HOLD   RESET  VPD    VSS    VBN    PBL    vibra_peakdet_track
+XCOMP  RS     HOLD   BELH   VPD    VSS    PBL    VBN    vibra_peakdet_comp
+
+* VPD to VST level, BELN low while the filter is below the hold
+XMBP1  BELN   BELH   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN1  BELN   BELH   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP2  BEL    BELN   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN2  BEL    BELN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Step detector. STEP rises once the hold exceeds about 0.45 V, the
+* threshold of MSD, near 1.0 V on the filter. The second stage sharpens the
+* slow edge and is off in idle.
+XMSD   XS     HOLD   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSU1  XS     VBP    NSU1   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSU2  NSU1   VBP    NSU2   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSU3  NSU2   VBP    NSU3   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSU4  NSU3   VBP    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP   STEP   XS     VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN1  STEP   VBN    NSN1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN2  NSN1   VBN    NSN2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN3  NSN2   VBN    NSN3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN4  NSN3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Arm latch, set by STEP while the filter is above the hold, cleared by RESET
+* SETN = NAND(STEP, BELN), SET = NOT SETN
+XMG1P  SETN   STEP   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG2P  SETN   BELN   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG1N  SETN   STEP   NG1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG2N  NG1    BELN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG3P  SET    SETN   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG3N  SET    SETN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ARM = NOR(RESET, ARMN), ARMN = NOR(SET, ARM)
+XMG4P  NG4    RESET  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG5P  ARM    ARMN   NG4    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG4N  ARM    RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG5N  ARM    ARMN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG6P  NG6    SET    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG7P  ARMN   ARM    NG6    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG6N  ARMN   SET    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG7N  ARMN   ARM    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PEAK = ARM and BEL
+XMG8P  PEAKN  ARM    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG9P  PEAKN  BEL    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG8N  PEAKN  ARM    NG8    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG9N  NG8    BEL    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGOP  PEAK   PEAKN  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGON  PEAK   PEAKN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load
+CW1    VRF    VSS    20f
+CW2    PEAK   VSS    20f
+CW3    VPD    VSS    20f
+
+.ends vibra_peakdet

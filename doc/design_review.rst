@@ -1,0 +1,216 @@
+=====================================
+vibra-invert design review record
+=====================================
+
+1 Plan review
+=============
+
+The plan was reviewed before design work by reading and hand calculation,
+with only the specification and the plan as input. Each fault below has its
+failing case, its severity, the fix taken into the design, and the bench or
+row that covers it. A cover marked pending is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - 1.0 V, RCI on, VST 2.2 V: a direct switch with its gate at VST passes
+       only 0.9 V of a 1.3 to 1.7 V residual (k about 0.6)
+     - high
+     - bootstrapped gates on MA1, MA2, MB1, MB2
+     - inversion bench, row inversion_ratio; rows main_function,
+       main_function_typ
+   * - R2
+     - 2.0 V, RCI off: ZCS is already true when MPA closes, so TRANSFER ends
+       at once with 8.7 mA in the coil
+     - high
+     - the ZCS comparator is armed only from the second cycle of TRANSFER
+     - harvest rows efficiency, efficiency_typ; sequencer bench case
+       "ZCS already high when TRANSFER starts"
+   * - R3
+     - a late ZCS reverses the coil current and, with every switch open,
+       drives LX1 and VHI towards 25 to 40 V
+     - high
+     - ZCS biased early, the rest through the body diode of MPA (well at
+       VST), FREEWHEEL after every transfer and timeout, LX1 kept out of VHI
+     - row coil_node_max; row efficiency_mismatch; sequencer bench timeout
+       cases; ZCS turn-off current over mismatch (pending)
+   * - R4
+     - VST 2.2 V, ss_cold: an nMOS follower leaves VDDL at 1.0 to 1.2 V
+     - high
+     - pMOS pass regulator with an error amplifier, VDDL 1.45 to 1.8 V
+     - vddl bench, rows vddl_range_min, vddl_range_max
+   * - R5
+     - 2.0 V, RCI off: the filter is still falling when SETTLE ends, so
+       PEAK fires again
+     - high
+     - the filter is reset with the hold, and the comparator is armed only
+       after the hold has risen by a fixed step
+     - harvest rows low_amplitude_false_detections,
+       low_amplitude_extractions
+   * - R6
+     - 2.0 V, RCI off: the 4.0 V peak lies inside the OV window, and the
+       detect bench never reached 2 VP0
+     - medium
+     - OV armed only with RCI on; the detect bench starts from an empty
+       piezo at the source's trough
+     - detect bench, rows detection, detection_corners; rows piezo_max_*
+   * - R7
+     - VST ramped to 2.2 V in 10 ms: the drivers are released before VDDL
+       exists, and MPA with MNX2 shorts storage
+     - high
+     - PARK is the drivers' reset state until READY; up shifters are
+       reset-dominant
+     - powerup bench, rows powerup_coil_current, powerup_supply_current
+   * - R8
+     - floating coil nodes ring at 269 kHz with Q about 700, so a harvest
+       run takes 5 to 20 CPU minutes
+     - medium
+     - PARK holds both coil ends at VSS between conversions
+     - CPU time of one harvest run at tt, recorded in the README
+   * - R9
+     - the loss budget left out the piezo's 10 ohm (3.4 % in extraction)
+     - medium
+     - budgets recomputed: about 76 % at 2.0 V, RCI off, RCI gain about 2.3
+     - the behavioural model (pending)
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - RCI off, 0.8 and 1.0 V: emptying the piezo after the rectifier stops
+       takes 18 to 26 us, over the 16-cycle TAIL bound, so every conversion
+       times out and burns the coil energy
+     - high
+     - TAIL bounded at 64 cycles; a timeout still goes to FREEWHEEL,
+       because after 64 us the sign of the coil current is unknown
+     - sequencer bench case "TAIL bound near 64 cycles"; harvest rows at
+       0.8 and 1.0 V with RCI off (pending)
+   * - S2
+     - RCI on, 1.0 V: with the rectifier's pMOS wells at VR, the collapse
+       of VR at the end of extraction forward-biases P1 to the well and
+       drains the residual
+     - high
+     - the rectifier's pMOS wells are tied to VHI = max(VST, VR), a port
+       added to vibra_nvc
+     - rows main_function, main_function_typ, inverted_residual
+   * - S3
+     - the d_cosim sequencer draws no current, so VDDL is never loaded by
+       the clocked logic, and its droop and stability go untested
+     - medium
+     - the vddl bench loads VDDL with clocked kit flip-flops; the
+       sequencer's outputs pass kit buffers on the real VDDL node
+     - vddl bench, rows vddl_range_min, vddl_range_max; phase margin of
+       the VDDL loop (pending)
+   * - S4
+     - RCI off with INV_LEN strapped to 0: the EXTRACT bound of
+       inv_len/2 + 8 cycles ends extraction at 8 us with 3.7 V on the piezo
+     - high
+     - EXTRACT bounded at a fixed 64 cycles
+     - sequencer bench case "EXTRACT bound near 64 cycles"; harvest case
+       with INV_LEN at 0 (pending)
+
+3 Review of the changed plan
+============================
+
+The plan was changed during the first cut: the rectifier's pMOS wells moved
+to VHI, the sequencer drives one enable per switch group, EXTRACT and TAIL
+got fixed 64-cycle bounds, ZVS and ZCS act on the switches through held
+flags, INVERT got open cycles on each side, and the bias is handed out as
+gate voltages of unit devices. A reviewer with only the specification and the
+changed plan worked the cases below through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - 2.0 V, RCI off: a pMOS bias set against VST and placed in the detector
+       on VHI = 4.0 V gets 1 V more gate drive and draws about 25 uA from the
+       piezo
+     - high
+     - the detector takes only VBN sinks and builds its pMOS bias on its own
+       supply
+     - idle bench (90 nA at tt); harvest rows efficiency, efficiency_typ
+   * - C2
+     - a two-flop synchroniser on the raw ZVS can miss its 0.2 to 0.6 us
+       pulse at the end of EXTRACT, and TAIL then waits for a ZVS that never
+       comes
+     - high
+     - the state register samples the held ZVS flag, not the comparator, and
+       moves only while the flag is still set
+     - sequencer bench cases "second ZVS goes to TRANSFER at once" and the
+       RCI-off conversions; harvest rows
+   * - C3
+     - LX1 rests exactly at VSS when EXTRACT starts, so a ZVS that mismatch
+       leaves high at rest ends EXTRACT at once and inverts a peak that was
+       never extracted
+     - high
+     - ZVS has a designed trip point of -37 mV (6.3 mV sigma), and its flag
+       is armed only after ZVS has been seen low in the state
+     - sequencer bench case "ZVS high from the start does not end EXTRACT";
+       efficiency_mismatch (5 samples)
+   * - C4
+     - the ZCS flag closed MNX2 at once, so the early-trip current freewheeled
+       instead of finishing into storage (1.3 % at 1 mA, 5.3 % at 2 mA)
+     - medium
+     - the ZCS flag opens MPA only; MNX2 closes with FREEWHEEL two to three
+       cycles later, so the rest of the current finishes through the body
+       diode of MPA
+     - sequencer bench case "ZCS opens MPA at once and leaves the rest to
+       its body diode"; harvest rows
+   * - C5
+     - with the rectifier's wells at VHI, body effect raises the residual
+       by about 0.1 V, and at ss_cold the next peak at 1.0 V with RCI could
+       reach an OV knee set at 3.5 V
+     - medium
+     - none in the circuit: the knee lies at 3.87 V (ff_hot) to 4.37 V
+       (ss_cold), and the peak at 1.0 V with RCI is 3.02 V at tt
+     - rows main_function, main_function_typ; OV knee in the rectifier's
+       block run
+   * - C6
+     - ZCS armed 3 to 5 us after MPA closes lets a short transfer reverse
+       before the arm
+     - low
+     - zcs_arm rises on the second clock edge after MPA closes (1 to 2 us),
+       whichever way TRANSFER was entered
+     - sequencer bench case "an unarmed ZCS leaves MPA closed"
+   * - C7
+     - TAIL to TRANSFER drops the direct pair and closes MNX1 and MPA at the
+       same instant, and the drivers interlocked only S with MNX1 and MNX2
+       with MPA, so an overlap shorts VST into P2 through MPA and MB2
+     - low
+     - the drivers of MNX1 and MPA wait until both direct pairs' gates are
+       sensed low, and the pairs wait for MNX1 and MPA (gaps of 9 to 11 ns
+       and 1.4 to 1.6 ns at tt and ss_cold)
+     - block run of the switch interlock; harvest rows
+   * - C8
+     - d_cosim draws nothing from VDDL, so no bench loads the rail with the
+       sequencer's clocked current
+     - medium
+     - the vddl bench loads VDDL with clocked kit flip-flops; the sequencer's
+       outputs pass kit buffers on VDDL; the idle and power-up benches hold
+       the sequencer as kit cells
+     - vddl bench, rows vddl_range_min, vddl_range_max

@@ -1,0 +1,1 @@
+"""vibra-invert measurement scripts and behavioural model."""
