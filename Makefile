@@ -13,7 +13,7 @@ JOBS      ?= 8
 RTL       := rtl/vibra_sequencer.sv
 COSIM     := rtl/vibra_sequencer_cosim.sv
 
-.PHONY: all build rtl gl test sim signoff pending clean
+.PHONY: all build rtl gl test sim signoff pending plots clean
 
 all: build
 
@@ -59,3 +59,16 @@ pending:
 
 clean:
 	rm -rf build
+
+#------------------------------------------------------------------------------
+# Datasheet plots
+#------------------------------------------------------------------------------
+
+# Drawn from the harvest runs of the last signoff run, whose folders it names.
+RUNS := build/signoff/vibra/spec/harvest
+
+plots:
+	$(PYTHON) scripts/plot_harvest.py $(RUNS)/tt_rci_0_vdd_2.7_vp0_2.0 \
+	    "harvest, 2.0 V, RCI off, VST 2.7 V, tt (schematic)" doc/plots/harvest_rci_off.png
+	$(PYTHON) scripts/plot_harvest.py $(RUNS)/tt_rci_1_vdd_2.2_vp0_1.0 \
+	    "harvest, 1.0 V, RCI on, VST 2.2 V, tt (schematic)" doc/plots/harvest_rci_on.png

@@ -20,7 +20,9 @@ xboard p1 p2 lx1 lx2 vst clk clkreq rci_en
 * Storage
 *------------------------------------------------------------------------------
 
-vstore vsrc 0 {vdd}
+* The storage ramps up once, so that the bias starts as it does in silicon
+* and not from whatever state an operating point finds.
+vstore vsrc 0 pwl(0 0 100u {vdd})
 rstore vsrc vst 0.5
 cstore vst 0 22u
 
