@@ -2,7 +2,7 @@
 // vibra_sequencer.sv  extraction and inversion sequencer
 //==============================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module vibra_sequencer (
     input  logic       clk,

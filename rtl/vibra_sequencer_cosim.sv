@@ -2,7 +2,11 @@
 // vibra_sequencer_cosim.sv  d_cosim wrapper of the sequencer
 //==============================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
+
+// The Icarus shim of d_cosim reports an error whenever ngspice rolls a time
+// point back by more than one tick, which rejected steps do by tens of ps.
+// A 1 ns precision keeps those rollbacks within one tick.
 
 // One input and one output vector, because d_cosim maps ports by position.
 module vibra_sequencer_cosim (
