@@ -9,7 +9,7 @@ vibra-invert detect bench
 * Storage node
 *------------------------------------------------------------------------------
 
-VSUP   VSRC   0      pwl(0 0 100u {vdd})
+VSUP   VSRC   0      {vdd}
 RST    VSRC   VST    0.5
 CST    VST    0      22u
 
@@ -28,7 +28,7 @@ RPL    P1     P2     20meg
 * Reset pulse through the driver impedance
 *------------------------------------------------------------------------------
 
-VRS    RSRC   0      pwl(0 0 300u 0 301u {vdd} 320u {vdd} 321u 0)
+VRS    RSRC   0      pwl(0 0 1u {vdd} 20u {vdd} 21u 0)
 RRS    RSRC   RESET  1k
 
 *------------------------------------------------------------------------------

@@ -44,9 +44,14 @@ meas tran t_top when v(vst)=$&vst_level rise=1
 let t_settled = t_top + 10e-6
 meas tran t_ready when v(xdut.ready)=1.0 rise=1
 meas tran coil_max max i_coil from=0 to=$&t_ready
-meas tran core_max max i_core from=$&t_settled to=$&t_ready
 let i_coil_max_ma = coil_max * 1e3
-let i_vst_max_ua = core_max * 1e6
-print i_coil_max_ma i_vst_max_ua
+print i_coil_max_ma
+
+* On a slow ramp READY can rise before the ramp ends, which leaves no window.
+if t_settled < t_ready
+  meas tran core_max max i_core from=$&t_settled to=$&t_ready
+  let i_vst_max_ua = core_max * 1e6
+  print i_vst_max_ua
+end
 .endc
 .end

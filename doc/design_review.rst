@@ -101,8 +101,8 @@ A second reading of the plan and the specification gave the cases below.
      - high
      - TAIL bounded at 64 cycles; a timeout still goes to FREEWHEEL,
        because after 64 us the sign of the coil current is unknown
-     - sequencer bench case "TAIL bound near 64 cycles"; harvest rows at
-       0.8 and 1.0 V with RCI off (pending)
+     - sequencer bench case "TAIL bound near 64 cycles"; row
+       tail_low_amplitude (0.8 V, RCI off, tt)
    * - S2
      - RCI on, 1.0 V: with the rectifier's pMOS wells at VR, the collapse
        of VR at the end of extraction forward-biases P1 to the well and
@@ -118,14 +118,15 @@ A second reading of the plan and the specification gave the cases below.
      - the vddl bench loads VDDL with clocked kit flip-flops; the
        sequencer's outputs pass kit buffers on the real VDDL node
      - vddl bench, rows vddl_range_min, vddl_range_max; phase margin of
-       the VDDL loop (pending)
+       the VDDL loop in a block run (70 degrees worst, ff_hot at 3.6 V), not
+       yet a row (pending)
    * - S4
      - RCI off with INV_LEN strapped to 0: the EXTRACT bound of
        inv_len/2 + 8 cycles ends extraction at 8 us with 3.7 V on the piezo
      - high
      - EXTRACT bounded at a fixed 64 cycles
-     - sequencer bench case "EXTRACT bound near 64 cycles"; harvest case
-       with INV_LEN at 0 (pending)
+     - sequencer bench case "EXTRACT bound near 64 cycles"; row
+       extraction_short_strap (2.0 V, RCI off, INV_LEN 0, tt)
 
 3 Review of the changed plan
 ============================

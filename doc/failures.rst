@@ -42,6 +42,32 @@ Sequencer never reset in the whole converter
   the first peak all switches closed together and drew 508 nJ from storage.
   The d_cosim wrapper now gives one reset pulse at 1 ns.
 
+Bias in its zero state from the operating point
+  At ss_cold with VST = 2.2 V the harvest deck's operating point settled with
+  the beta multiplier off (VBN 0.32 V, BIAS_OK low, VDDL 0.31 V), because its
+  start-up acts only on a rising supply. No conversion ever started. The
+  harvest deck now ramps the storage from 0 V in 100 us, and READY then rises
+  at 0.59 ms. The same ramp in the detect deck let PEAK rise during the ramp,
+  before the deck's own RESET pulse, because the arm latch of the detector has
+  no reset of its own there. The detect deck keeps its steady supply.
+
+Harvest runs stopped by the time-out
+  Under a full sign-off run on eight cores, the RCI-on harvest runs took over
+  20 minutes and were stopped at the bench's time-out. The time-out is now 90
+  minutes, and the CPU time of one run is recorded in the README.
+
+Time reversal in the d_cosim shim
+  The Icarus shim of d_cosim printed "Error: time reversal" whenever ngspice
+  rejected a time point after the RTL had advanced, by 20 to 45 ps, and any
+  such error voids a run. The RTL and its wrapper now use a 1 ns precision,
+  which is the shim's tolerance for a rollback.
+
+VHI dead zone starving the detector at 1.0 V with RCI on
+  In one mismatch sample at 1.0 V with RCI on and VST = 2.2 V, the first
+  half-wave peaked at 1.99 V and PEAK never rose. VHI had sagged to 1.77 V,
+  below VR, so the detector's own supply max(VHI, VR) sat on its input. This
+  is open: the bulk selector needs a bias so that VHI holds max(VST, VR).
+
 Measure of a differential voltage
   A ``.meas`` on ``v(p1,p2)`` failed with "no such vector" once ``.save``
   limited the saved nodes. The deck measures ``par('v(P1)-v(P2)')``.
