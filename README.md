@@ -54,14 +54,14 @@ Rows that are not met stand in `signoff/pending` with their best figure.
 | efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 75.4 % tt, 76.2 % ss_cold, 74.0 % ff_hot | harvest | schematic, run B |
 | efficiency over mismatch | 60 % | 74.1 to 76.1 % (5 samples) | harvest, tt | schematic, run B |
 | low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at tt, ss_cold, ff_hot | harvest | schematic, run B |
-| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 15.9 to 16.8 uW in 4 samples, -0.18 uW in sample 3 (unmet) | harvest, tt | schematic, run B |
+| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 16.2 uW tt; 15.9 to 16.8 uW in 4 samples, -0.18 uW in sample 3 (unmet) | harvest, tt | schematic, run B |
 | piezo ceiling, 2.0 V, RCI off | at most 5.0 V | 3.97 V | harvest, all corners | schematic, run B |
 | piezo ceiling, 0.8 V, RCI on | at most 5.0 V | 2.69 V | harvest, all corners | schematic, run B |
 | detection, 0.8 to 2.0 V | at least 92 % | 94.9 % least over corners, 93.8 % least over 20 samples | detect | schematic, run C |
 | bias start-up, 1 us to 10 ms ramps | at least 8 nA | 12.9 nA least (ss_cold) | startup, all corners | schematic, run C |
 | tracking loop phase margin | at least 45 degrees | 67.4 degrees least (ff_hot, 0.8 V) | track, all corners | schematic, run C |
 | inversion ratio k, 1.5 V residual, VST 2.2 V (own row) | at least 0.8 | 0.835 least (ff_hot) | inversion, all corners | schematic, run C |
-| inverted residual, 1.0 V, RCI on (own row) | at least 1.0 V | 1.12 V (tt samples) | harvest | schematic, run B |
+| inverted residual, 1.0 V, RCI on (own row) | at least 1.0 V | 1.12 V at tt, peaks of 3.02 V | harvest | schematic, run B |
 | sequencer bench | 0 failures | 0 of 134 checks | seq | RTL in Icarus, `scripts/seq_bench.sh` |
 | RCI gain, model agreement | 1.8, 3 points | not built | model | none |
 | sequencer slack and routing | 0 ns, 0 violations | not built | flow | none |
