@@ -54,23 +54,25 @@ Rows that are not met stand in `signoff/pending` with their best figure.
 | efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 75.4 % tt, 76.2 % ss_cold, 74.0 % ff_hot | harvest | schematic, run B |
 | efficiency over mismatch | 60 % | 74.1 to 76.1 % (5 samples) | harvest, tt | schematic, run B |
 | low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at tt, ss_cold, ff_hot | harvest | schematic, run B |
-| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 16.2 uW tt; 15.9 to 16.8 uW in 4 samples, -0.18 uW in sample 3 (unmet) | harvest, tt | schematic, run B |
+| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 16.2 uW tt, 17.0 uW ss_cold, 14.8 uW ff_hot; 15.9 to 16.8 uW in 4 samples, -0.18 uW in sample 3 (unmet) | harvest | schematic, run B |
 | piezo ceiling, 2.0 V, RCI off | at most 5.0 V | 3.97 V | harvest, all corners | schematic, run B |
 | piezo ceiling, 0.8 V, RCI on | at most 5.0 V | 2.69 V | harvest, all corners | schematic, run B |
 | detection, 0.8 to 2.0 V | at least 92 % | 94.9 % least over corners, 93.8 % least over 20 samples | detect | schematic, run C |
 | bias start-up, 1 us to 10 ms ramps | at least 8 nA | 12.9 nA least (ss_cold) | startup, all corners | schematic, run C |
 | tracking loop phase margin | at least 45 degrees | 67.4 degrees least (ff_hot, 0.8 V) | track, all corners | schematic, run C |
 | inversion ratio k, 1.5 V residual, VST 2.2 V (own row) | at least 0.8 | 0.835 least (ff_hot) | inversion, all corners | schematic, run C |
-| inverted residual, 1.0 V, RCI on (own row) | at least 1.0 V | 1.12 V at tt, peaks of 3.02 V | harvest | schematic, run B |
+| piezo ceiling, 1.0 V, RCI on, VST 2.2 V | at most 5.0 V | 3.10 V (ss_cold) | harvest, all corners | schematic, run B |
+| piezo ceiling, 2.0 V, RCI on | at most 5.0 V | 4.38 V (ss_cold), 4.15 V (tt) | harvest | schematic, run B |
+| inverted residual, 1.0 V, RCI on (own row) | at least 1.0 V | 1.02 V (ff_hot), 1.12 V (tt), 1.19 V (ss_cold) | harvest, all corners | schematic, run B |
+| VDDL range, VST 2.2 V, ff_hot (own rows) | 1.45 to 1.8 V | 1.466 to 1.679 V | vddl, ff_hot | schematic, `signoff sim` |
 | sequencer bench | 0 failures | 0 of 134 checks | seq | RTL in Icarus, `scripts/seq_bench.sh` |
 | RCI gain, model agreement | 1.8, 3 points | not built | model | none |
 | sequencer slack and routing | 0 ns, 0 violations | not built | flow | none |
 
-The rows main_function (every corner), piezo_max_2v0_rci, piezo_max_1v0_rci,
-coil_node_max_rci, vddl_range_min and vddl_range_max, the power-up rows,
-tail_low_amplitude and extraction_short_strap had not finished in run B
-when this table was written. Their figures come from the sign-off run that
-CI makes on every landing.
+The 2.0 V RCI-on run at ff_hot, the VDDL rows at the other points, the
+power-up rows, tail_low_amplitude and extraction_short_strap had not finished
+in run B when this table was written. Their figures come from the sign-off
+run that CI makes on every landing.
 
 The plots below come from run B at tt (schematic). They are drawn by
 `scripts/plot_harvest.py` (`make plots`).
