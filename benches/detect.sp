@@ -44,7 +44,9 @@ XPD    VR     VHI    VST    0      VBN    VBP    RESET  PEAK   vibra_peakdet
 CPK    PEAK   0      10f
 
 .save v(P1) v(P2) v(PEAK) v(VST)
-.tran 2u 14m
+* A 10 us ceiling on the step moved the ratio by 0.02 % against the 2 us
+* default and takes a third of the time.
+.tran 2u 14m 0 10u
 
 .control
 set num_threads=1

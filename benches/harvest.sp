@@ -30,7 +30,7 @@ cstore vst 0 22u
 * Run
 *------------------------------------------------------------------------------
 
-.options method=gear maxord=2
+.options method=gear maxord=2 klu
 .tran 0.1u 54.17m 0 50u
 .save v(p1) v(p2) v(lx1) v(lx2) v(busy) v(vsrc) i(vstore)
 

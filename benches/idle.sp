@@ -29,11 +29,15 @@ cstore vst 0 22u
 * Run
 *------------------------------------------------------------------------------
 
+.options klu method=gear maxord=2
 .tran 1u 20m 0 20u
 .save v(vst) i(vstore) v(busy) v(clkreq)
 
 .control
 set num_threads=1
+
+* XSPICE devices cut trtol to 1 unless told otherwise.
+set xtrtol=7
 run
 meas tran i_store avg i(vstore) from=15m to=20m
 meas tran busy_max max v(busy) from=15m to=20m

@@ -30,11 +30,19 @@ cstore vst 0 1n
 * Run
 *------------------------------------------------------------------------------
 
+.options klu method=gear maxord=2
 .tran 0.1u {tramp + 3m} 0 10u
 .save v(vst) i(vstore) v(xdut.ready) v(lx2) v(xboard.lx_mid)
 
 .control
 set num_threads=1
+
+* XSPICE devices cut trtol to 1 unless told otherwise. With trtol at 7 and
+* gear integration the slow ramp takes a tenth of the time points.
+set xtrtol=7
+
+* The rows end at READY, so the run stops there.
+stop when v(xdut.ready) gt 1.2
 run
 let i_coil = abs(v(xboard.lx_mid) - v(lx2)) / 23
 let i_core = -i(vstore)
@@ -47,9 +55,13 @@ meas tran coil_max max i_coil from=0 to=$&t_ready
 let i_coil_max_ma = coil_max * 1e3
 print i_coil_max_ma
 
-* On a slow ramp READY can rise before the ramp ends, which leaves no window.
-if t_settled < t_ready
-  meas tran core_max max i_core from=$&t_settled to=$&t_ready
+* The supply window closes as READY leaves 0.1 V. Its own edge switches
+* every gate that READY drives, and their charging current is not a path
+* that conducts before READY. On a slow ramp READY can rise before the ramp
+* ends, which leaves no window.
+meas tran t_release when v(xdut.ready)=0.1 rise=last
+if t_settled < t_release
+  meas tran core_max max i_core from=$&t_settled to=$&t_release
   let i_vst_max_ua = core_max * 1e6
   print i_vst_max_ua
 end

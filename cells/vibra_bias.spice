@@ -71,10 +71,12 @@ XMNK1 Y VBN NK4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMNK2 NK4 VBN NT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * held low while the start-up is active
 XMNR Y XB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPO1 YB Y VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNO1 YB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPO2 BIAS_OK YB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNO2 BIAS_OK YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Y moves on a few nA, so both inverters are long to bound the current
+* through them while it crosses (46 uA at 3.6 V with l = 1 and 0.5).
+XMPO1 YB Y VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNO1 YB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPO2 BIAS_OK YB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNO2 BIAS_OK YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *------------------------------------------------------------------------------
 * Boost branch

@@ -21,15 +21,23 @@ CW OUT VSS 5f
 * Up shifter
 *------------------------------------------------------------------------------
 
-.subckt vibra_iface_up IN OUT OUTB VST VDDL VSS
+.subckt vibra_iface_up IN OUT OUTB VST VDDL VSS HOLD RUN
 * Latch pMOS are weak and long so that the pull-downs win with 1.45 V of
 * gate drive at ss and 0 C against 3.6 V of pMOS drive.
 XMPI INB IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNI INB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNA NA IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA NA IN NAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB NB INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPA NA NB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB NB NA VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Reset
+* Until READY the latch is held with OUT low. Without it the latch sits
+* balanced while VDDL is still 0 V and both output inverters conduct
+* about 40 uA each. RUN opens the IN side, so the hold never fights MNA.
+XMNH NB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR NAS RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * OUT follows IN, OUTB is its complement
 XMPO OUT NA VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNO OUT NA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,6 +55,13 @@ XMPB Y B VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XMNA Y A NM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB NM B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vibra_iface_nand
+
+.subckt vibra_iface_nand_long A B Y VST VSS
+XMPA Y A VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB Y B VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNA Y A NM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB NM B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vibra_iface_nand_long
 
 .subckt vibra_iface_inv A Y VST VSS
 XMP Y A VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,19 +100,19 @@ XDRSTN_L READY RSTN_L VDDL VSS vibra_iface_down
 * Every output is gated by READY, because the latches power up in any
 * state before VDDL exists. PD_RESET is high and the others are low while
 * READY is low.
-XUCLKREQ CLKREQ_L UCLKREQ UBCLKREQ VST VDDL VSS vibra_iface_up
+XUCLKREQ CLKREQ_L UCLKREQ UBCLKREQ VST VDDL VSS NRB READY vibra_iface_up
 XGCLKREQ UCLKREQ READY GCLKREQ VST VSS vibra_iface_nand
 XICLKREQ GCLKREQ CLKREQ VST VSS vibra_iface_inv
-XUBUSY BUSY_L UBUSY UBBUSY VST VDDL VSS vibra_iface_up
+XUBUSY BUSY_L UBUSY UBBUSY VST VDDL VSS NRB READY vibra_iface_up
 XGBUSY UBUSY READY GBUSY VST VSS vibra_iface_nand
 XIBUSY GBUSY BUSY VST VSS vibra_iface_inv
-XUBOOST BOOST_L UBOOST UBBOOST VST VDDL VSS vibra_iface_up
+XUBOOST BOOST_L UBOOST UBBOOST VST VDDL VSS NRB READY vibra_iface_up
 XGBOOST UBOOST READY GBOOST VST VSS vibra_iface_nand
 XIBOOST GBOOST BOOST VST VSS vibra_iface_inv
-XUZCS_ARM ARM_L UZCS_ARM UBZCS_ARM VST VDDL VSS vibra_iface_up
+XUZCS_ARM ARM_L UZCS_ARM UBZCS_ARM VST VDDL VSS NRB READY vibra_iface_up
 XGZCS_ARM UZCS_ARM READY GZCS_ARM VST VSS vibra_iface_nand
 XIZCS_ARM GZCS_ARM ZCS_ARM VST VSS vibra_iface_inv
-XUPD_RESET RESET_L UPD_RESET UBPD_RESET VST VDDL VSS vibra_iface_up
+XUPD_RESET RESET_L UPD_RESET UBPD_RESET VST VDDL VSS NRB READY vibra_iface_up
 XGPD_RESET UBPD_RESET READY PD_RESET VST VSS vibra_iface_nand
 
 *------------------------------------------------------------------------------
@@ -122,10 +137,11 @@ XMPB NPB NPB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMPD ND NPB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND ND VDDL NDS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNDD NDS NDS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long first stage to bound the crowbar current while ND moves slowly
-XMPG VGOOD ND VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNG VGOOD ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGEN BIAS_OK VGOOD ENB VST VSS vibra_iface_nand
+* ND moves on 2 nA, so the two stages after it are long to bound the
+* current through them while it crosses.
+XMPG VGOOD ND VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNG VGOOD ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGEN BIAS_OK VGOOD ENB VST VSS vibra_iface_nand_long
 
 * Delay
 * A 2 nA copy charges the capacitor once ENB falls. The capacitor starts
@@ -134,12 +150,15 @@ XMPC NC NPB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMNC NC ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCD NC VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Schmitt trigger, so READY rises once on the slow ramp of NC
-XMPT1 NTP NC VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPT2 NRB NC NTP VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNT2 NRB NC NTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNT1 NTN NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTF NTP NRB VSS VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNTF NTN NRB VST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Every device is four times the length of a plain trigger with the same
+* ratios, so the thresholds hold and the current through both stacks
+* while NC crosses them stays a few uA (33 uA at tt and 3.6 V with l = 2).
+XMPT1 NTP NC VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPT2 NRB NC NTP VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNT2 NRB NC NTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNT1 NTN NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTF NTP NRB VSS VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNTF NTN NRB VST VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIRDY NRB READY VST VSS vibra_iface_inv
 
 * wire load

@@ -75,13 +75,17 @@ XMNIB VDDL VDDL NTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 p
 XMPD NG NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Adaptive tail
-* A copy of one pass unit adds its current to the tail, so that 20 units
-* follow the clocked load. Few units keep the rise of VDDL in idle small.
-* The boost is capped near 130 nA by eight VBN units, which also bounds the
-* inrush into the decoupling capacitor at power-up to a few uA.
+* A copy of one pass unit, mirrored four times, adds to the tail, so that
+* the pair follows the clocked load. The loop through the boost has a gain
+* of 4x/(I0 + 4x) < 1 (x the unit current, I0 the fixed tail), so it only
+* raises the loop's gain and never latches. The boost is capped by twelve
+* VBN units (about 100 nA at ss_cold, where MNSM leaves them a few tens of
+* mV), which still carries 1 uA at 1.55 V there and bounds the inrush into
+* the decoupling capacitor at power-up to a few uA. Eight units and a 1:1
+* copy capped the tail near 50 nA at ss_cold and let VDDL sag to 1.43 V.
 XMPSN NSN NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSD0 NSN NSN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNSM NTAIL NSN NLIM VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNSM NTAIL NSN NLIM VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNL0 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL1 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL2 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,6 +94,10 @@ XMNL4 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4
 XMNL5 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL6 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL7 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL8 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL9 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL10 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL11 NLIM VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pass device, 20 copies of the diode
 XMPP_0 VDDL NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP_1 VDDL NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

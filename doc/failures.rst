@@ -101,6 +101,57 @@ Metastable polarity latch
   point and drew 7 to 25 uA in idle. POL is now a single-ended sense with an
   inverter.
 
+VDDL sag under the clocked load at ss_cold
+  With VST at 2.2 V and the clocked load of the vddl bench, VDDL fell to
+  1.43 V at ss_cold against its 1.45 V minimum. The tail boost was a 1:1
+  copy of one pass unit capped by eight VBN units, and those units sat in
+  triode under the boost mirror, so the tail stopped near 50 nA. The copy is
+  now mirrored four times into twelve cap units, and VDDL holds 1.51 V or
+  more at every corner.
+
+Balanced up-shifter latches before VDDL
+  While VDDL was still 0 V, both inputs of each up shifter were low and its
+  latch sat balanced in simulation, with both output inverters half on. Five
+  shifters drew 200 uA from the storage node for the first 20 us of a 1 us
+  ramp. The shifters are now reset-dominant: READY low holds each latch
+  with its output low, and opens the input side only once READY rises.
+
+Switch up shifters fighting their inputs while VDDL rises
+  The level shifters of vibra_switches take their input on an nMOS gate and
+  an nMOS source, and their latch pMOS are sized against a 1.45 V input.
+  While VDDL was still near 0.8 V, an EN output that was already high only
+  half-opened its pull-down, and two latches drew 13 uA from the storage
+  node. A first hold on the latch node fed by the source input then drew
+  current out of every high EN output through that input and held VDDL at
+  0.85 V, so READY never rose. Both input paths now have a series nMOS that
+  READY closes, and RB holds each latch until then.
+
+Crowbar current of slow detectors
+  The READY delay's Schmitt trigger (33 uA while its capacitor crossed the
+  thresholds) and the two inverters after the bias-good sense (46 uA) drew
+  current from the storage node for tens of microseconds on each power-up,
+  because their inputs move on a few nA. Those stages are now long (l = 8
+  and 4 um, the Schmitt trigger with its ratios kept).
+
+Power-up window closing on READY's own edge
+  The power-up supply figure ended at READY = 1.0 V, which lies on READY's
+  own edge, so it caught the charging current of every gate that READY
+  drives (84 uA). The window now closes as READY leaves 0.1 V.
+
+Late recharge of the S boost capacitor (open)
+  On 1 us ramps to 3.6 V at ss_cold and ff_hot, the boost capacitor of S
+  (18 pF between TS and BS) is left a volt or more below the storage node
+  by the ramp, and recharges later through XMP37 in about 20 ns, which draws
+  1.4 mA from storage before READY. The power-up supply figure went from
+  1646 uA (first cut) to 62 to 84 uA (reset-dominant up shifters, long
+  slow stages) to 17.8 uA at tt with these spikes left at the two corners
+  (switch shifter holds, window before READY's edge). The row stays open.
+
+Power-up runs stopped by the time-out
+  The 10 ms power-up ramp at ss_cold did not finish within 30 minutes in
+  CI. The run now stops as READY rises, which ends every figure of the
+  bench, and uses the KLU solver.
+
 2 Sequencer
 ===========
 
