@@ -96,6 +96,19 @@ Tracking loop without a crossover at 4.8 V
   and no phase margin could be measured. A follower now shifts the input
   down, and the loop and comparator have pMOS inputs.
 
+Hold overshoot after the reset with RCI on (open)
+  With RCI on, the detector is released after inversion while the piezo
+  still holds about 1.07 V, so the filter steps from 0 V to VR and the hold
+  is charged onto a nearly flat input. The hold then overshoots the shifted
+  filter node by about 9 mV instead of settling 8 mV below it. In two of
+  five mismatch samples at tt (1.0 V, VST 2.2 V) the comparator reads that
+  as a fall and fires 25 to 430 us after the conversion, and the second
+  conversion inverts the residual back. The samples that fail change with
+  unrelated changes elsewhere, because the margin is a few mV. A fix has to
+  keep the hold below the filter on a step (for example, a filter and hold
+  released at VR rather than at 0 V, or arming only after the comparator
+  has seen the filter rise above the hold); it is not built yet.
+
 Metastable polarity latch
   The NAND latch that first formed POL settled metastable at the operating
   point and drew 7 to 25 uA in idle. POL is now a single-ended sense with an

@@ -95,7 +95,9 @@ vibra_iface
   ZCS_ARM``. Down shifters from VST to VDDL level (the ``_L`` outputs), up
   shifters from VDDL to VST level, and READY (VST level) with RSTN_L (VDDL
   level). READY rises a delay after BIAS_OK is high and VDDL is good. While
-  READY is low, PD_RESET is high and BOOST and ZCS_ARM are low.
+  READY is low, PD_RESET is high and BOOST and ZCS_ARM are low. Every up
+  shifter, here and in vibra_switches, is held in its low state with its
+  inputs open until READY rises.
 
 4 Switches
 ==========

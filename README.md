@@ -43,38 +43,44 @@ charge the storage node. The core runs from its storage node (2.2 to 3.6 V,
 The table below gives the rows of the specification and the project's own
 rows as far as they are built. Every figure comes from the schematic (each
 analog block as transistors, the sequencer as RTL through d_cosim, or as kit
-cells in the idle and power-up benches), from the sign-off run recorded in
-section "Runs" below. No block is drawn yet, so no figure comes from an
-extracted layout, and no figure comes from the model, which is not built yet.
-Rows that are not met stand in `signoff/pending` with their best figure.
+cells in the idle and power-up benches), from run A in section "Runs" below.
+No block is drawn yet, so no figure comes from an extracted layout, and no
+figure comes from the model, which is not built yet. Rows that are not met
+stand in `signoff/pending` with their best figure.
 
 | row | limit | figure | bench, corners | source |
 |---|---|---|---|---|
-| idle current, 2.7 V, 27 C | at most 250 nA (160 stretch) | 90.4 nA | idle, tt | schematic, run A |
-| efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 75.4 % tt, 76.2 % ss_cold, 74.0 % ff_hot | harvest | schematic, run B |
-| efficiency over mismatch | 60 % | 74.1 to 76.1 % (5 samples) | harvest, tt | schematic, run B |
-| low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at tt, ss_cold, ff_hot | harvest | schematic, run B |
-| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 16.2 uW tt, 17.0 uW ss_cold, 14.8 uW ff_hot; 15.9 to 16.8 uW in 4 samples, -0.18 uW in sample 3 (unmet) | harvest | schematic, run B |
-| piezo ceiling, 2.0 V, RCI off | at most 5.0 V | 3.97 V | harvest, all corners | schematic, run B |
-| piezo ceiling, 0.8 V, RCI on | at most 5.0 V | 2.69 V | harvest, all corners | schematic, run B |
-| detection, 0.8 to 2.0 V | at least 92 % | 94.9 % least over corners, 93.8 % least over 20 samples | detect | schematic, run C |
-| bias start-up, 1 us to 10 ms ramps | at least 8 nA | 12.9 nA least (ss_cold) | startup, all corners | schematic, run C |
-| tracking loop phase margin | at least 45 degrees | 67.4 degrees least (ff_hot, 0.8 V) | track, all corners | schematic, run C |
-| inversion ratio k, 1.5 V residual, VST 2.2 V (own row) | at least 0.8 | 0.835 least (ff_hot) | inversion, all corners | schematic, run C |
-| piezo ceiling, 1.0 V, RCI on, VST 2.2 V | at most 5.0 V | 3.10 V (ss_cold) | harvest, all corners | schematic, run B |
-| piezo ceiling, 2.0 V, RCI on | at most 5.0 V | 4.38 V (ss_cold), 4.15 V (tt) | harvest | schematic, run B |
-| inverted residual, 1.0 V, RCI on (own row) | at least 1.0 V | 1.02 V (ff_hot), 1.12 V (tt), 1.19 V (ss_cold) | harvest, all corners | schematic, run B |
-| VDDL range, VST 2.2 V, ff_hot (own rows) | 1.45 to 1.8 V | 1.466 to 1.679 V | vddl, ff_hot | schematic, `signoff sim` |
-| sequencer bench | 0 failures | 0 of 134 checks | seq | RTL in Icarus, `scripts/seq_bench.sh` |
+| idle current, 2.7 V, 27 C | at most 250 nA (160 stretch) | 99.3 nA | idle, tt | schematic, run A |
+| efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 75.3 % tt, 76.1 % ss_cold, 73.9 % ff_hot | harvest | schematic, run A |
+| efficiency over mismatch | 60 % | 74.9 to 77.2 % (5 samples) | harvest, tt | schematic, run A |
+| low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at tt, ss_cold, ff_hot (10.2 to 11.7 uW) | harvest | schematic, run A |
+| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 16.2 uW tt, 16.9 uW ss_cold, 14.8 uW ff_hot; samples 16.1, -0.29, 16.4, 3.5 and 16.3 uW (unmet) | harvest | schematic, run A |
+| piezo ceiling, 2.0 V, RCI off | at most 5.0 V | 3.97 V | harvest, all corners | schematic, run A |
+| piezo ceiling, 2.0 V, RCI on | at most 5.0 V | 4.36 V (ss_cold) | harvest, all corners | schematic, run A |
+| piezo ceiling, 1.0 V, RCI on, VST 2.2 V | at most 5.0 V | 3.10 V (ss_cold) | harvest, all corners | schematic, run A |
+| piezo ceiling, 0.8 V, RCI on | at most 5.0 V | 2.69 V | harvest, all corners | schematic, run A |
+| detection, 0.8 to 2.0 V | at least 92 % | 94.9 % least over corners, 93.8 % least over 20 samples | detect | schematic, run A |
+| bias start-up, 1 us to 10 ms ramps | at least 8 nA | 13.0 nA least (ss_cold) | startup, all corners | schematic, run A |
+| tracking loop phase margin | at least 45 degrees | 67.4 degrees least (ff_hot, 0.8 V) | track, all corners | schematic, run A |
+| sequencer bench | 0 failures | 0 of 134 checks | seq | RTL in Icarus, run A |
+| coil nodes, 2.0 V, RCI off and on (own rows) | at most 5.5 V | 3.92 V RCI off, 4.48 V RCI on | harvest, all corners | schematic, run A |
+| efficiency at 0.8 V, RCI off (own row) | at least 50 % | 58.9 % | harvest, tt | schematic, run A |
+| efficiency with INV_LEN = 0 (own row) | at least 60 % | 75.3 % | harvest, tt | schematic, run A |
+| inverted residual, 1.0 V, RCI on (own row) | at least 1.0 V | 1.02 V (ff_hot), 1.12 V (tt), 1.19 V (ss_cold) | harvest, all corners | schematic, run A |
+| inversion ratio k, 1.5 V residual, VST 2.2 V (own row) | at least 0.8 | 0.835 least (ff_hot) | inversion, all corners | schematic, run A |
+| VDDL under clocked load, VST 2.2 and 3.6 V (own rows) | 1.45 to 1.8 V | 1.513 to 1.745 V | vddl, all corners | schematic, run A |
+| coil current before READY (own row) | at most 0.1 mA | 0.32 uA | powerup, all corners | schematic, run A |
+| storage current before READY, 1 us ramps (own row) | at most 20 uA | 4.9 to 17.8 uA, but 1.45 mA (ss_cold) and 1.42 mA (ff_hot) at 3.6 V (unmet) | powerup, all corners | schematic, run A |
 | RCI gain, model agreement | 1.8, 3 points | not built | model | none |
 | sequencer slack and routing | 0 ns, 0 violations | not built | flow | none |
 
-The 2.0 V RCI-on run at ff_hot, the VDDL rows at the other points, the
-power-up rows, tail_low_amplitude and extraction_short_strap had not finished
-in run B when this table was written. Their figures come from the sign-off
-run that CI makes on every landing.
+Two runs that no row limits also show the detector's weak point: one false
+detection in the 2.0 V RCI-on run at ss_cold and one in mismatch sample 2 of
+the 2.0 V RCI-off run, each while the counted half-waves still converted.
+The mechanism is the one that fails the main function over mismatch
+(`doc/failures.rst`).
 
-The plots below come from run B at tt (schematic). They are drawn by
+The plots below come from run A at tt (schematic). They are drawn by
 `scripts/plot_harvest.py` (`make plots`).
 
 ![harvest, RCI off](doc/plots/harvest_rci_off.png)
@@ -84,22 +90,22 @@ The plots below come from run B at tt (schematic). They are drawn by
 
 | run | what | where |
 |---|---|---|
-| A | `signoff sim signoff/vibra.toml idle --corner tt`, sequencer as kit cells | this machine, one core |
-| B | `signoff run signoff/vibra.toml -j 8`, harvest rows; its detect rows ran on a deck since reverted | this machine, eight cores |
-| C | `signoff sim` of the detect, startup, track and inversion benches at every corner and over mismatch, block by block | this machine |
+| A | `.ci/run` in a clean clone with an empty HOME: build, tests and `signoff run signoff/vibra.toml -j 8`, ending in SIGNOFF OPEN | this machine, eight cores, 52 min 10 s |
 
-One harvest run at tt on one core took 7 min 9 s at 2.0 V with RCI off and
-about 10 min at 1.0 V with RCI on, in plain ngspice with the same netlist,
-against a budget of 4 minutes (design review R8). PARK holds the coil nodes
-at VSS between conversions, so the quiet part of a half-wave costs about 100
-time points. Each conversion costs most of the time: about 750 MOS are
-evaluated at every point, and each edge of the 1 MHz clock needs 20 to 40
-points. XSPICE devices cut trtol to 1, and the harvest deck sets xtrtol back
-to 7, which took three times fewer points and moved the energy of one
-conversion by 0.5 %. Under a whole sign-off run on eight cores, each harvest
-run takes 12 to 30 minutes, and the harvest rows alone take about 60 minutes
-of wall time, against a CI budget of 30 minutes. Both are open in
-`signoff/pending` (harvest-cpu-time).
+Run A took 52 minutes of wall time on eight cores, against a CI budget of 30
+minutes. The 24 harvest runs used 80 % of the CPU time: each took 9 to 24
+minutes under the full load (median 14 minutes), where a run alone at tt took
+7 min 9 s (2.0 V, RCI off) and about 10 min (1.0 V, RCI on) in the first cut,
+against a budget of 4 CPU minutes (design review R8). PARK holds the coil
+nodes at VSS between conversions, so the quiet part of a half-wave costs
+about 100 time points. Each conversion costs most of the time: about 770 MOS
+are evaluated at every point, and each edge of the 1 MHz clock restarts the
+time step after its breakpoint and needs 13 to 25 points. XSPICE devices cut
+trtol to 1, and the harvest, idle and power-up decks set xtrtol back to 7
+(three times fewer points in harvest, and with gear integration thirteen
+times fewer on the slow power-up ramp). The KLU solver took the first conversion of the 1.0 V RCI-on run from
+4 min 57 s to 3 min 20 s with the delivered energy within 0.1 %. The CPU time
+stays open in `signoff/pending` (harvest-cpu-time).
 
 ## Set-up
 
