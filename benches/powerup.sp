@@ -38,7 +38,7 @@ cstore vst 0 1n
 set num_threads=1
 
 * XSPICE devices cut trtol to 1 unless told otherwise. With trtol at 7 and
-* gear integration the slow ramp takes a tenth of the time points.
+* gear integration the slow ramp takes a thirteenth of the time points.
 set xtrtol=7
 
 * The rows end at READY, so the run stops there.
@@ -50,7 +50,11 @@ meas tran vst_top max v(vst)
 let vst_level = 0.99 * vst_top
 meas tran t_top when v(vst)=$&vst_level rise=1
 let t_settled = t_top + 10e-6
-meas tran t_ready when v(xdut.ready)=1.0 rise=1
+
+* The run ends just past READY's edge, so its last rise is READY's. Any
+* earlier pulse above 1.2 V would itself release the logic, so the run
+* rightly ends there.
+meas tran t_ready when v(xdut.ready)=1.0 rise=last
 meas tran coil_max max i_coil from=0 to=$&t_ready
 let i_coil_max_ma = coil_max * 1e3
 print i_coil_max_ma

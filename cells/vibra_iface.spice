@@ -34,8 +34,11 @@ XMPB NB NA VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 p
 * Reset
 * Until READY the latch is held with OUT low. Without it the latch sits
 * balanced while VDDL is still 0 V and both output inverters conduct
-* about 40 uA each. RUN opens the IN side, so the hold never fights MNA.
+* about 40 uA each. The IN side stays open until RUN closes MNR, so the
+* hold never fights MNA.
+* hold only against the weak latch pMOS
 XMNH NB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice MNA, gate at VST, so MNA keeps most of its 1.45 V drive
 XMNR NAS RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUT follows IN, OUTB is its complement
@@ -152,7 +155,8 @@ XCD NC VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Schmitt trigger, so READY rises once on the slow ramp of NC
 * Every device is four times the length of a plain trigger with the same
 * ratios, so the thresholds hold and the current through both stacks
-* while NC crosses them stays a few uA (33 uA at tt and 3.6 V with l = 2).
+* while NC crosses them falls by about four (33 uA at tt and 3.6 V with
+* l = 2).
 XMPT1 NTP NC VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPT2 NRB NC NTP VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNT2 NRB NC NTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

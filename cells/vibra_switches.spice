@@ -37,8 +37,10 @@ XMP12   HD2      HBD2     VST      VST   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf
 * Until READY each latch is held in its EN-low state and both of its input
 * paths are open, so a latch never fights an input while VDDL is still
 * rising (two latches drew 13 uA at VDDL = 0.8 V without it), and the hold
-* draws nothing from an EN output that is high. PARK after the shifters
-* still sets the switches before READY.
+* draws nothing from an EN output that is high. The READY gating after
+* the shifters still holds MNX1 and MNX2 on before READY. The series nMOS
+* are twice the input nMOS with their gates at VST, so the inputs keep
+* most of their 1.45 V drive. The holds only work against the latch pMOS.
 XMNRS   NRS      READY    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNHS   HS       RB       VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNES   NES      READY    EN_S     VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

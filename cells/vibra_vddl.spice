@@ -78,11 +78,13 @@ XMPD NG NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * A copy of one pass unit, mirrored four times, adds to the tail, so that
 * the pair follows the clocked load. The loop through the boost has a gain
 * of 4x/(I0 + 4x) < 1 (x the unit current, I0 the fixed tail), so it only
-* raises the loop's gain and never latches. The boost is capped by twelve
-* VBN units (about 100 nA at ss_cold, where MNSM leaves them a few tens of
-* mV), which still carries 1 uA at 1.55 V there and bounds the inrush into
-* the decoupling capacitor at power-up to a few uA. Eight units and a 1:1
-* copy capped the tail near 50 nA at ss_cold and let VDDL sag to 1.43 V.
+* raises the loop's DC gain and never latches. The boost is capped by
+* twelve VBN units (about 100 nA at ss_cold, where MNSM leaves them a few
+* tens of mV), which still carries 1 uA at 1.55 V there. The cap also
+* bounds the inrush into the decoupling capacitor at power-up, which was
+* 12.5 uA at tt and 3.6 V while the bias start-up still lifted VBN. Eight
+* units and a 1:1 copy capped the tail near 50 nA at ss_cold and let VDDL
+* sag to 1.43 V.
 XMPSN NSN NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSD0 NSN NSN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNSM NTAIL NSN NLIM VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -154,16 +154,26 @@ Power-up window closing on READY's own edge
 Late recharge of the S boost capacitor (open)
   On 1 us ramps to 3.6 V at ss_cold and ff_hot, the boost capacitor of S
   (18 pF between TS and BS) is left a volt or more below the storage node
-  by the ramp, and recharges later through XMP37 in about 20 ns, which draws
-  1.4 mA from storage before READY. The power-up supply figure went from
+  by the ramp, and recharges later through XMP37 over some tens of ns, which
+  draws 1.4 mA from storage before READY. When the recharge happens moves
+  with the time steps: a tt run at 3.6 V that stopped at another time showed
+  1.18 mA, and the sign-off run at tt shows none. The power-up supply figure
+  went from
   1646 uA (first cut) to 62 to 84 uA (reset-dominant up shifters, long
   slow stages) to 17.8 uA at tt with these spikes left at the two corners
   (switch shifter holds, window before READY's edge). The row stays open.
 
+Power-up window opened by the ramp itself
+  The first window edge was READY's first rise through 0.1 V, which came
+  at 0.17 us while READY still followed the ramp, so no supply figure was
+  printed. The window and the coil figure now take READY's last rise,
+  which is its real edge because the run stops just past it.
+
 Power-up runs stopped by the time-out
   The 10 ms power-up ramp at ss_cold did not finish within 30 minutes in
-  CI. The run now stops as READY rises, which ends every figure of the
-  bench, and uses the KLU solver.
+  CI. XSPICE had cut trtol to 1 and the deck integrated with the trapezoid
+  rule. The run now sets xtrtol to 7, uses gear integration and the KLU
+  solver, and stops as READY rises, which ends every figure of the bench.
 
 2 Sequencer
 ===========

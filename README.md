@@ -74,6 +74,11 @@ stand in `signoff/pending` with their best figure.
 | RCI gain, model agreement | 1.8, 3 points | not built | model | none |
 | sequencer slack and routing | 0 ns, 0 violations | not built | flow | none |
 
+The idle current rose from 90.4 nA in the first cut to 99.3 nA with the
+VDDL boost and the power-up fixes of run A. The new integration settings of
+the idle deck do not account for it: the same netlist with the old settings
+gave 99.25 nA. Which of the circuit changes adds the 9 nA was not split out.
+
 Two runs that no row limits also show the detector's weak point: one false
 detection in the 2.0 V RCI-on run at ss_cold and one in mismatch sample 2 of
 the 2.0 V RCI-off run, each while the counted half-waves still converted.
@@ -103,9 +108,10 @@ are evaluated at every point, and each edge of the 1 MHz clock restarts the
 time step after its breakpoint and needs 13 to 25 points. XSPICE devices cut
 trtol to 1, and the harvest, idle and power-up decks set xtrtol back to 7
 (three times fewer points in harvest, and with gear integration thirteen
-times fewer on the slow power-up ramp). The KLU solver took the first conversion of the 1.0 V RCI-on run from
-4 min 57 s to 3 min 20 s with the delivered energy within 0.1 %. The CPU time
-stays open in `signoff/pending` (harvest-cpu-time).
+times fewer on the slow power-up ramp). The KLU solver took the first
+conversion of the 1.0 V RCI-on run from 4 min 57 s to 3 min 20 s with the
+delivered energy within 0.1 %. The CPU time stays open in `signoff/pending`
+(harvest-cpu-time).
 
 ## Set-up
 
