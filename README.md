@@ -96,6 +96,7 @@ The plots below come from run A at tt (schematic). They are drawn by
 | run | what | where |
 |---|---|---|
 | A | `.ci/run` in a clean clone with an empty HOME: build, tests and `signoff run signoff/vibra.toml -j 8`, ending in SIGNOFF OPEN | this machine, eight cores, 52 min 10 s |
+| B | the same `.ci/run` after comment and power-up window changes, in a clean clone beside the locked limits (lock check passed), ending in SIGNOFF OPEN with the figures of run A | this machine, eight cores, about 61 min |
 
 Run A took 52 minutes of wall time on eight cores, against a CI budget of 30
 minutes. The 24 harvest runs used 80 % of the CPU time: each took 9 to 24
