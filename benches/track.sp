@@ -28,7 +28,7 @@ CIN    VRF    0      9.8p
 
 * The inductor closes the loop at DC and opens it at AC. The test signal
 * enters the inverting input through the large capacitor.
-XLOOP  VRF    RS     INN    HOLD   0      VHI    0      VBN    PBL    vibra_peakdet_track
+XLOOP  VRF    RS     INN    HOLD   0      0      VHI    0      VBN    PBL    vibra_peakdet_track
 LBRK   HOLD   INN    1e9
 CINJ   INJ    INN    1
 VAC    INJ    0      dc 0 ac 1

@@ -10,7 +10,7 @@
 * the comparator, so that both run with pMOS pairs and the charger keeps its
 * headroom while the filter sits at the supply (VR above VST, up to 4.8 V).
 * Both see the same shifted node, so the shift drops out of the detection.
-.subckt vibra_peakdet_track INP RS INN HOLD RESET VHI VSS VBN PBL
+.subckt vibra_peakdet_track INP RS INN HOLD RESET PRESET VHI VSS VBN PBL
 
 * local pMOS bias, 4 nA, referred to the supply of the loop
 XMPB   PBL    PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,31 +28,33 @@ XMFS4  NFS3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 a
 
 * tail and input pair
 XMT    TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1   NA     RS     TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMI2   NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI1   NA     RS     TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMI2   NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Loads and mirrors. The push copy is one unit stronger (5:4), so the hold
 * settles about 8 mV below RS and the charger is firmly off once RS turns
-* down.
-XMLA1  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLA2  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLA3  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLA4  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLB1  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLB2  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLB3  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLB4  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL1  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL2  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL3  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL4  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPH1  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPH2  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPH3  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPH4  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPH5  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNC   NC     NC     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNG   NG     NC     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* down. In weak inversion each mirror adds its threshold mismatch to the
+* tracking offset, so the units are 16 um^2 (w=4 l=4). With 4 um^2 units
+* the offset at rest spread 8.8 mV (one sigma, 20 samples at tt), now 4.8.
+XMLA1  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLA2  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLA3  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLA4  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB1  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB2  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB3  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB4  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL1  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL2  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL3  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL4  NG     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPH1  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPH2  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPH3  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPH4  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPH5  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC   NC     NC     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNG   NG     NC     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * charger mirror, 1:2
 XMDG   NG     NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,8 +77,13 @@ XMD8   ND7    VBN    ND8    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.
 XMD9   ND8    VBN    ND9    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD10  ND9    VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reset
+* reset to VSS while the conversion settles
 XMRH   HOLD   RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Preset to the shifted input during the hold-off. The follower pulls the
+* hold up to RS within microseconds, where the charger alone would take
+* hundreds, so the hold is released at the input and not below it.
+XMPS   HOLD   PRESET RS     VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load
 CW1    HOLD   VSS    20f
@@ -93,70 +100,71 @@ CW3    RS     VSS    10f
 * the inputs 1 V under the supply) and falls again between -1 and -5 mV. The
 * pair ratio 5:6 sets the centre and the cross-coupled loads (9:8) the
 * hysteresis. The release below zero lets the comparator clear while the hold
-* tracks 8 mV under the input.
+* tracks 8 mV under the input. The units were doubled in area to bring the
+* trip spread to 2.6 mV (one sigma, 20 samples at tt) from 3.5 mV.
 .subckt vibra_peakdet_comp INP INN OUT VHI VSS PBL VBN
 
 * tail and input pair
 XMT    TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIP1  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIP2  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIP3  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIP4  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIP5  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN1  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN2  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN3  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN4  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN5  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN6  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP1  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIP2  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIP3  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIP4  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIP5  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN1  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN2  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN3  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN4  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN5  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN6  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode and cross-coupled loads
-XMDA1  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDA2  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDA3  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDA4  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDA5  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDA6  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDA7  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDA8  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB1  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB2  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB3  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB4  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB5  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB6  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB7  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB8  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA1  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA2  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA3  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA4  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA5  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA6  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA7  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA8  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXA9  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB1  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB2  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB3  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB4  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB5  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB6  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB7  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB8  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB9  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA1  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA2  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA3  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA4  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA5  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA6  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA7  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA8  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB1  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB2  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB3  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB4  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB5  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB6  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB7  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB8  NB     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA1  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA2  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA3  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA4  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA5  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA6  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA7  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA8  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA9  NA     NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB1  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB2  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB3  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB4  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB5  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB6  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB7  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB8  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB9  NB     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output stage
-XMOA1  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOA2  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOA3  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOA4  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOB1  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOB2  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOB3  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOB4  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOP   NO     NO     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOO   OUT    NO     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOA1  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOA2  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOA3  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOA4  NO     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOB1  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOB2  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOB3  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOB4  OUT    NB     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOP   NO     NO     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOO   OUT    NO     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Holds OUT low while the comparator has no supply.
 XMK1   OUT    VBN    NK1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -176,6 +184,9 @@ CW1    OUT    VSS    5f
 .subckt vibra_peakdet VR VHI VST VSS VBN VBP RESET PEAK
 
 * RC filter, 3.2 Mohm and 9.8 pF (5 kHz)
+* The filter is never reset. It follows VR through the conversion and the
+* hold-off, so the detector is released at the level VR really has (the
+* inverted residual with RCI on) and not at 0 V.
 XRF1   VR     NF1    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
 XRF2   NF1    NF2    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
 XRF3   NF2    NF3    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
@@ -185,7 +196,6 @@ XRF6   NF5    NF6    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
 XRF7   NF6    NF7    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
 XRF8   NF7    VRF    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
 XCF    VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XMRF   VRF    RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Local supply VPD = max(VHI, VR). The selectors of VHI leave a dead zone of
 * one pMOS threshold around VST in which VHI sags below VR, and the loop and
@@ -211,7 +221,7 @@ XMPSH  VPD    NPB2   VHI    VPD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16
 XCPD   VPD    VSS    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * loop and comparator
-XTRACK VRF    RS     HOLD   HOLD   RESET  VPD    VSS    VBN    PBL    vibra_peakdet_track
+XTRACK VRF    RS     HOLD   HOLD   RESET  PRESET VPD    VSS    VBN    PBL    vibra_peakdet_track
 XCOMP  RS     HOLD   BELH   VPD    VSS    PBL    VBN    vibra_peakdet_comp
 
 * VPD to VST level, BELN low while the filter is below the hold
@@ -220,10 +230,42 @@ XMBN1  BELN   BELH   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1
 XMBP2  BEL    BELN   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN2  BEL    BELN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Step detector. STEP rises once the hold exceeds about 0.45 V, the
-* threshold of MSD, near 1.0 V on the filter. The second stage sharpens the
-* slow edge and is off in idle.
-XMSD   XS     HOLD   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Hold-off
+* TIMER is emptied by RESET and refilled by a 4 nA copy of the bias, so
+* HOLDOFF stays high for about 200 us after RESET falls (0.6 pF to half
+* of VST). That is six filter time constants, so the filter has settled
+* on VR before the detector is armed again. The inverter on TIMER is long
+* because TIMER crosses its threshold on nA.
+XMTU1  TIMER  VBP    NTU1   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTU2  NTU1   VBP    NTU2   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTU3  NTU2   VBP    NTU3   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTU4  NTU3   VBP    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTR   TIMER  RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCT    TIMER  VSS    sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XMTIP  TIMERB TIMER  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTIN  TIMERB TIMER  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* HOLDN = NOR(RESET, TIMERB), low for RESET and the hold-off
+XMH1P  NH1    RESET  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMH2P  HOLDN  TIMERB NH1    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMH1N  HOLDN  RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMH2N  HOLDN  TIMERB VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMH3P  HOLDOFF HOLDN VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMH3N  HOLDOFF HOLDN VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PRESET = NOR(RESET, HOLDN), the hold-off after RESET has fallen
+XMP1P  NP1    RESET  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2P  PRESET HOLDN  NP1    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP1N  PRESET RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2N  PRESET HOLDN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Step detector
+* RISE is the hold's rise since the hold-off ended, through CA onto a node
+* held at VSS until then, so the detector arms on a step relative to the
+* level it was released at and not on an absolute level. STEP rises once
+* the hold has risen by about 0.45 V, the threshold of MSD. The second
+* stage sharpens the slow edge and is off in idle.
+XCA    HOLD   RISE   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMRR   RISE   HOLDOFF VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSD   XS     RISE   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSU1  XS     VBP    NSU1   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSU2  NSU1   VBP    NSU2   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSU3  NSU2   VBP    NSU3   VST   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -234,28 +276,14 @@ XMSN2  NSN1   VBN    NSN2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 a
 XMSN3  NSN2   VBN    NSN3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSN4  NSN3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Arm latch, set by STEP while the filter is above the hold, cleared by RESET
-* SETN = NAND(STEP, BELN), SET = NOT SETN
-XMG1P  SETN   STEP   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG2P  SETN   BELN   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG1N  SETN   STEP   NG1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG2N  NG1    BELN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG3P  SET    SETN   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG3N  SET    SETN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ARM = NOR(RESET, ARMN), ARMN = NOR(SET, ARM)
-XMG4P  NG4    RESET  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMG5P  ARM    ARMN   NG4    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMG4N  ARM    RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG5N  ARM    ARMN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG6P  NG6    SET    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMG7P  ARMN   ARM    NG6    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMG6N  ARMN   SET    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG7N  ARMN   ARM    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* PEAK = ARM and BEL
-XMG8P  PEAKN  ARM    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PEAK = STEP and BEL
+* STEP can only rise while the hold follows a rising input, which keeps BEL
+* low, so no latch is needed to arm the comparator. A latch was tried and
+* left: where the simulator stepped over the end of the hold-off in one
+* point, it settled in its armed state.
+XMG8P  PEAKN  STEP   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG9P  PEAKN  BEL    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG8N  PEAKN  ARM    NG8    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG8N  PEAKN  STEP   NG8    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG9N  NG8    BEL    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGOP  PEAK   PEAKN  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMGON  PEAK   PEAKN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -264,5 +292,6 @@ XMGON  PEAK   PEAKN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 CW1    VRF    VSS    20f
 CW2    PEAK   VSS    20f
 CW3    VPD    VSS    20f
+CW4    RISE   VSS    5f
 
 .ends vibra_peakdet
