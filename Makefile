@@ -45,7 +45,10 @@ build/gl/vibra_logic.spice: build/gl/vibra_sequencer.json scripts/gl2spice.py
 # Tests and benches
 #------------------------------------------------------------------------------
 
+# The packages go into the same interpreter that runs the tests, so that a
+# new clone passes with nothing installed beforehand.
 test: build
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 sim: build

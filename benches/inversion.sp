@@ -74,21 +74,63 @@ RPA  SPA EN_PA 1k
 RD2  SD2 EN_D2 1k
 
 *------------------------------------------------------------------------------
-* Analysis and figures
+* Run and figures
 *------------------------------------------------------------------------------
 
 .tran 20n {tstop} 0 20n
 .save v(P1) v(P2) v(LX1) v(LX2) i(LCOIL)
 
-.meas tran v_start find par('v(P1)-v(P2)') at={tstart-100n}
-.meas tran v_end   find par('v(P1)-v(P2)') at={tend+2u}
-.meas tran k_ratio param='abs(v_end)/abs(v_start)'
+.csparam tstart={tstart}
+.csparam tend={tend}
+.csparam tinv={tinv}
+.csparam vres={vres}
 
-* direct pair at the current peak, a quarter period into the inversion
-.meas tran i_peak   find i(LCOIL) at={tstart+tinv/2}
-.meas tran v_ma1    find par('v(P1)-v(LX1)') at={tstart+tinv/2}
-.meas tran v_mb2    find par('v(LX2)-v(P2)') at={tstart+tinv/2}
-.meas tran r_on_ma1_ohm param='v_ma1/i_peak'
-.meas tran r_on_mb2_ohm param='v_mb2/i_peak'
+.control
+set num_threads=1
+run
+let vpiezo = v(P1)-v(P2)
+let vma1 = v(P1)-v(LX1)
+let vmb2 = v(LX2)-v(P2)
+let t_before = tstart - 100n
+let t_after = tend + 2u
+let t_quarter = tstart + tinv/2
+
+* Each reading starts far out of range, because a failed meas keeps it.
+let v_start = 1e9
+let v_end = 1e9
+let i_max = -1e9
+meas tran v_start find vpiezo at=$&t_before
+meas tran v_end find vpiezo at=$&t_after
+meas tran i_max max i(LCOIL) from=$&tstart to=$&tend
+
+* Both figures need the residual to hold its initial condition when the
+* pair closes, or they describe some other start. The sign of k is kept, so
+* that a residual left as it was gives about -1. EN_D1 drives the coil from
+* P1 to P2, so the inversion current is positive in LCOIL and a pair that
+* never closes leaves its maximum near 0.
+if abs(v_start - vres) < 0.05*vres
+  if abs(v_end) < 1e6
+    let k_ratio = -v_end/v_start
+    print k_ratio
+  end
+  if i_max > -1e6
+    let i_peak_ma = 1e3*i_max
+    print i_peak_ma
+  end
+end
+
+* direct pair resistance at the current peak, a quarter period in
+let i_quarter = -1e9
+let v_ma1 = 1e9
+let v_mb2 = 1e9
+meas tran i_quarter find i(LCOIL) at=$&t_quarter
+meas tran v_ma1 find vma1 at=$&t_quarter
+meas tran v_mb2 find vmb2 at=$&t_quarter
+if i_quarter > 0.5m and abs(v_ma1) < 1e6 and abs(v_mb2) < 1e6
+  let r_on_ma1_ohm = v_ma1/i_quarter
+  let r_on_mb2_ohm = v_mb2/i_quarter
+  print r_on_ma1_ohm r_on_mb2_ohm
+end
+.endc
 
 .end

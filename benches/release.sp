@@ -57,19 +57,15 @@ CPK    PEAK   0      10f
 * Run and figures
 *------------------------------------------------------------------------------
 
-* times of the release and of the fall, handed to the control section
-VTREL  MTREL  0      {trel}
-VTFALL MTFALL 0      {tfall}
-
-.save v(PEAK) v(VST) v(xpd.vrf) v(xpd.rs) v(xpd.hold) v(MTREL) v(MTFALL)
+.save v(PEAK) v(VST) v(xpd.vrf) v(xpd.rs) v(xpd.hold)
 .tran 1u {tstop} 0 10u
+.csparam trel={trel}
+.csparam tfall={tfall}
 
 .control
 set num_threads=1
 run
 let vhalf = v(VST)[0]/2
-let trel = v(MTREL)[0]
-let tfall = v(MTFALL)[0]
 let tpeak = -1
 meas tran tpeak when v(PEAK)=$&vhalf rise=1 td=$&trel
 let trest_from = tfall - 1m

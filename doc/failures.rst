@@ -96,18 +96,49 @@ Tracking loop without a crossover at 4.8 V
   and no phase margin could be measured. A follower now shifts the input
   down, and the loop and comparator have pMOS inputs.
 
-Hold overshoot after the reset with RCI on (open)
-  With RCI on, the detector is released after inversion while the piezo
-  still holds about 1.07 V, so the filter steps from 0 V to VR and the hold
-  is charged onto a nearly flat input. The hold then overshoots the shifted
-  filter node by about 9 mV instead of settling 8 mV below it. In two of
-  five mismatch samples at tt (1.0 V, VST 2.2 V) the comparator reads that
-  as a fall and fires 25 to 430 us after the conversion, and the second
-  conversion inverts the residual back. The samples that fail change with
-  unrelated changes elsewhere, because the margin is a few mV. A fix has to
-  keep the hold below the filter on a step (for example, a filter and hold
-  released at VR rather than at 0 V, or arming only after the comparator
-  has seen the filter rise above the hold); it is not built yet.
+Hold overshoot after the reset with RCI on
+  With RCI on, the detector was released after inversion while the piezo
+  still held about 1.07 V, so the filter stepped from 0 V to VR and the
+  hold was charged onto a nearly flat input. The hold then overshot the
+  shifted filter node by about 9 mV, and the step detector armed on an
+  absolute level that the residual alone already crossed. In two of five
+  mismatch samples at tt (1.0 V, VST 2.2 V) the comparator fired 25 to
+  430 us after the conversion, and the second conversion inverted the
+  residual back. The release bench shows the same case on the block alone
+  (one early PEAK in 20 samples with the old detector). The filter is now
+  never reset, the hold is preset to the shifted input during an analog
+  hold-off of about 200 us after RESET, and the step detector measures the
+  hold's rise since the hold-off through a coupling capacitor. The mirror
+  units of the tracking amplifier were made four times larger and the
+  comparator's twice, which brought the spread of the offset at rest from
+  8.8 to 4.8 mV and of the trip point from 3.5 to 2.6 mV (one sigma).
+
+Arm latch set by one time step
+  The first relative-rise detector kept the arm latch of the first cut,
+  reset by the hold-off. Where ngspice stepped over the end of the hold-off
+  in one 10 us point, the NOR latch settled in its armed state, so the
+  detector was armed with no rise at all. The latch was taken out: STEP
+  can only rise while the hold follows a rising input, so PEAK is STEP and
+  BEL.
+
+Deck parameters in a control section
+  The release bench first wrote its windows as ``{tfall-1m}`` inside the
+  control section, where ngspice does not expand deck parameters, so every
+  figure failed. The times now reach the control section through
+  ``.csparam``.
+
+Inversion ratio without its sign
+  k was abs(v_end / v_start), so a residual that never rang met the 0.8 row
+  with 0.9999. k now keeps its sign (about -1 when nothing rings), and the
+  inversion's peak coil current must reach 2.8 mA.
+
+Inverted residual and extractions counted without a sign
+  The residual was read from abs(V(P1) - V(P2)), so a residual of the
+  peak's own sign met the inverted_residual row, and every conversion
+  started after a peak counted as an extraction. The residual is now taken
+  in the sense opposite to its half-wave's peak, and an extraction must
+  leave the piezo below 75 % of its peak and deliver over 20 % of its
+  energy into storage.
 
 Metastable polarity latch
   The NAND latch that first formed POL settled metastable at the operating

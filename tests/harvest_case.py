@@ -11,16 +11,23 @@ STEP = 2e-6
 COLUMNS = ["time", "v(p1)", "v(p2)", "v(lx1)", "v(lx2)", "v(busy)", "v(vsrc)", "i(vstore)"]
 
 
-def build(peaks, share=0.75, delay=100e-6, extra_starts=(), skip=(), lx=(3.0, 3.0), left=()):
+def build(peaks, share=0.75, delay=100e-6, lag=100e-6, extra_starts=(), skip=(), stuck=(),
+          lx=(3.0, 3.0), left=(), end=None):
     """A run of six half-waves with a peak of peaks[k] volts on P1 (odd) or P2 (even).
 
-    Each half-wave is converted delay after its peak, unless its number is in
-    skip, and each conversion delivers share of 0.5 CP Vpk^2 into storage.
-    extra_starts holds (number, offset, length) busy pulses relative to a peak,
-    and left[k] the voltage that stays on the piezo, with the other sign, after
-    the conversion of half-wave k + 1.
+    Each half-wave is converted by a 200 us busy pulse delay after its peak,
+    unless its number is in skip. A conversion delivers share (one value, or
+    one per half-wave) of 0.5 CP Vpk^2 into storage within 30 us, starting lag
+    after BUSY rises. A conversion in stuck leaves the piezo charged and
+    delivers nothing. extra_starts holds (number, offset, length) busy pulses
+    relative to a peak. left[k] stays on the piezo after the conversion of
+    half-wave k + 1, positive for the sign opposite to the peak (inverted) and
+    negative for the peak's own sign. The run ends at end seconds, 6.5
+    half-periods by default.
     """
-    time = np.linspace(0.0, 6.5 * HALF, int(round(6.5 * HALF / STEP)) + 1)
+    stop_time = 6.5 * HALF if end is None else end
+    time = np.linspace(0.0, stop_time, int(round(stop_time / STEP)) + 1)
+    shares = np.broadcast_to(share, (len(peaks),))
     piezo = np.zeros_like(time)
     busy = np.zeros_like(time)
     current = np.zeros_like(time)
@@ -29,17 +36,21 @@ def build(peaks, share=0.75, delay=100e-6, extra_starts=(), skip=(), lx=(3.0, 3.
     for number, peak in enumerate(peaks, start=1):
         begin = (number - 0.5) * HALF
         peak_time = begin + HALF / 2
-        stop = peak_time + delay if number not in skip else begin + HALF
+        converted = number not in skip
+        emptied = converted and number not in stuck
+        stop = peak_time + delay if emptied else begin + HALF
         inside = (time >= begin) & (time < stop)
         piezo[inside] = peak * np.sin(np.pi * (time[inside] - begin) / HALF)
-        if number <= len(left) and number not in skip:
+        if number <= len(left) and emptied:
             rest = (time >= stop + 150e-6) & (time < begin + HALF)
             piezo[rest] = -left[number - 1]
-        if number not in skip:
+        if converted:
             pulses.append((peak_time + delay, 200e-6))
-            energy = share * 0.5 * CP * peak ** 2
-            window = (time >= peak_time + delay + 100e-6) & (time < peak_time + delay + 130e-6)
-            current[window] = energy / (VDD * STEP * np.count_nonzero(window))
+        if emptied:
+            energy = shares[number - 1] * 0.5 * CP * peak ** 2
+            window = (time >= peak_time + delay + lag) & (time < peak_time + delay + lag + 30e-6)
+            if np.any(window):
+                current[window] = energy / (VDD * STEP * np.count_nonzero(window))
         for extra_number, offset, length in extra_starts:
             if extra_number == number:
                 pulses.append((peak_time + offset, length))

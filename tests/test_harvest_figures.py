@@ -91,7 +91,8 @@ def test_coil_node_maximum_either_end(tmp_path, lx):
 # Broken input
 #------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["harvest_garbled.dat", "harvest_empty.dat", "harvest_no_busy.dat", "absent.dat"])
+@pytest.mark.parametrize("name", ["harvest_garbled.dat", "harvest_empty.dat", "harvest_no_busy.dat",
+                                  "harvest_no_store.dat", "absent.dat"])
 def test_broken_file_fails(name):
     with pytest.raises(WaveformError):
         read_table(CASES / name, harvest_figures.COLUMNS)
@@ -117,13 +118,80 @@ def test_main_prints_figures(tmp_path, capsys):
 
 
 #------------------------------------------------------------------------------
+# Extraction count
+#------------------------------------------------------------------------------
+
+def test_stuck_conversion_is_not_an_extraction(tmp_path):
+    values = figures_of(harvest_case.build(PEAKS, stuck=(5,)), tmp_path)
+    assert values["extractions"] == 2
+    assert values["false_detections"] == 0
+
+
+def test_conversion_delivering_nothing_is_not_an_extraction(tmp_path):
+    shares = [0.75, 0.75, 0.75, 0.75, 0.0, 0.75]
+    values = figures_of(harvest_case.build(PEAKS, share=shares), tmp_path)
+    assert values["extractions"] == 2
+
+
+def test_three_empty_conversions_count_none(tmp_path):
+    values = figures_of(harvest_case.build(PEAKS, stuck=(4, 5, 6)), tmp_path)
+    assert values["extractions"] == 0
+
+
+@pytest.mark.parametrize("share, count", [(0.26, 3), (0.14, 0)])
+def test_least_delivered_share(tmp_path, share, count):
+    assert figures_of(harvest_case.build(PEAKS, share=share), tmp_path)["extractions"] == count
+
+
+@pytest.mark.parametrize("lag, count", [(230e-6, 3), (420e-6, 0), (-150e-6, 0)])
+def test_delivery_window(tmp_path, lag, count):
+    """Energy that arrives 30 us after BUSY falls counts, and energy 220 us after it or before BUSY rises does not."""
+    assert figures_of(harvest_case.build(PEAKS, lag=lag), tmp_path)["extractions"] == count
+
+
+@pytest.mark.parametrize("left, count", [(-2.4, 3), (-3.2, 0), (3.5, 3)])
+def test_emptied_share_in_the_sense_of_the_peak(tmp_path, left, count):
+    """Of a 4.0 V peak, 2.4 V of its own sign is emptied, 3.2 V is not, and 3.5 V inverted is."""
+    values = figures_of(harvest_case.build(PEAKS, left=[left] * 6), tmp_path)
+    assert values["extractions"] == count
+
+
+def test_unfinished_conversion_is_not_an_extraction():
+    table = harvest_case.build(PEAKS, left=[1.3] * 6, end=5.5 * harvest_case.HALF + 100e-6)
+    waves = harvest_figures.classify(table)
+    assert [wave["extracted"] for wave in waves] == [True] * 5 + [False]
+    assert waves[5]["left_v"] is None
+
+
+#------------------------------------------------------------------------------
 # Voltage left after a conversion
 #------------------------------------------------------------------------------
+
+def test_inverted_residual_is_positive(tmp_path):
+    values = figures_of(harvest_case.build(PEAKS, left=[1.2] * 6), tmp_path)
+    assert values["v_left_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("number", [4, 5])
+def test_same_sign_residual_fails_the_row(tmp_path, number):
+    """A residual that kept its peak's sign, on P2 (4) or on P1 (5), reads negative."""
+    left = [1.3] * 6
+    left[number - 1] = -1.3
+    values = figures_of(harvest_case.build(PEAKS, left=left), tmp_path)
+    assert values["v_left_v"] == pytest.approx(-1.3, abs=1e-3)
+    assert values["v_left_v"] < 1.0
+
 
 @pytest.mark.parametrize("left", [[1.3, 1.3, 1.3, 1.15, 1.1, 1.3], [1.3, 1.3, 1.3, 1.3, 1.1, 1.15]])
 def test_least_inverted_residual(tmp_path, left):
     values = figures_of(harvest_case.build(PEAKS, left=left), tmp_path)
     assert values["v_left_v"] == pytest.approx(1.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("left", [[1.3, 1.3, 1.3, -0.4, 0.9, 1.3], [1.3, 1.3, 1.3, 0.9, 1.3, -0.4]])
+def test_same_sign_residual_is_the_least(tmp_path, left):
+    values = figures_of(harvest_case.build(PEAKS, left=left), tmp_path)
+    assert values["v_left_v"] == pytest.approx(-0.4, abs=1e-3)
 
 
 def test_residual_of_early_half_waves_is_not_counted(tmp_path):

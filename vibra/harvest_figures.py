@@ -20,6 +20,29 @@ HALF_WAVES = 6
 FIRST_COUNTED = 4
 PEAK_TOLERANCE = 50e-6
 
+# The 22 uF storage reaches the bench's source through 0.5 ohm (11 us), so
+# energy still on it when BUSY falls arrives within this time.
+STORAGE_SETTLE = 100e-6
+
+#------------------------------------------------------------------------------
+# Extraction criteria
+#------------------------------------------------------------------------------
+
+# The piezo must end the conversion below this share of its peak, in the
+# peak's own sense. With RCI on the NVC stops extraction at 1.3 to 1.7 V,
+# which is 40 to 56 % of the 2.7 to 3.4 V peaks at 0.8 and 1.0 V, before the
+# inversion takes it to the other sign. An unconverted piezo still holds over
+# 90 % of its peak when BUSY falls, because in the 1.6 ms or less from the
+# peak it follows the source down by under 0.18 VP0.
+EMPTIED_SHARE = 0.75
+
+# Least energy into storage over the conversion, as a share of 0.5 CP Vpk^2.
+# Extraction down to the NVC level moves at least 69 % of the peak energy
+# into the coil (a 56 % residual), and about 60 % or more of that reaches
+# storage even at 0.8 V, so a good conversion delivers over 0.4. One that
+# freewheels the coil energy delivers nothing, less what the core draws.
+DELIVERED_SHARE = 0.2
+
 COLUMNS = ["v(p1)", "v(p2)", "v(lx1)", "v(lx2)", "v(busy)", "v(vsrc)", "i(vstore)"]
 
 
@@ -42,9 +65,16 @@ def conversion_ends(table):
 
 
 def classify(table):
-    """Per half-wave: its peak time and voltage, whether it was extracted, and its false starts."""
+    """Per half-wave: its peak, its conversion and whether that extracted, and its false starts.
+
+    The conversion of a half-wave is its first start from the peak on. Its
+    residual left_v is the piezo voltage when BUSY falls, taken in the sense
+    opposite to the peak, so that an inverted residual is positive.
+    """
     time = table["time"]
-    piezo = np.abs(table["v(p1)"] - table["v(p2)"])
+    piezo = table["v(p1)"] - table["v(p2)"]
+    magnitude = np.abs(piezo)
+    power = table["v(vsrc)"] * table["i(vstore)"]
     starts = conversion_starts(table)
     ends = conversion_ends(table)
     waves = []
@@ -53,19 +83,32 @@ def classify(table):
         inside = (time >= begin) & (time <= end)
         if np.count_nonzero(inside) < 2:
             raise WaveformError(f"half-wave {number} holds no samples")
-        peak_index = np.argmax(np.where(inside, piezo, -1.0))
-        peak_time, peak_volts = time[peak_index], piezo[peak_index]
+        peak_index = np.argmax(np.where(inside, magnitude, -1.0))
+        peak_time, peak_volts = time[peak_index], magnitude[peak_index]
+        sense = 1.0 if piezo[peak_index] >= 0 else -1.0
         own = [start for start in starts if begin <= start < end]
         after = [start for start in own if start >= peak_time - PEAK_TOLERANCE]
-        extracted = bool(after)
-        false = len(own) - (1 if extracted else 0)
+        false = len(own) - (1 if after else 0)
+
         left = None
-        if extracted:
-            finished = [stop for stop in ends if stop > after[0]]
+        delivered = None
+        extracted = False
+        if after:
+            start = after[0]
+            finished = [stop for stop in ends if stop > start]
             if finished:
-                left = float(np.interp(finished[0], time, piezo))
+                stop = finished[0]
+                left = -sense * float(np.interp(stop, time, piezo))
+                later = [other for other in starts if other > start]
+                settled = min([stop + STORAGE_SETTLE, time[-1]] + later[:1])
+                delivered = integral(time, power, start, settled)
+                peak_energy = 0.5 * PIEZO_CP * peak_volts ** 2
+                emptied = -left < EMPTIED_SHARE * peak_volts
+                extracted = emptied and delivered > DELIVERED_SHARE * peak_energy
+
         waves.append({"number": number, "peak_time": peak_time, "peak_v": peak_volts,
-                      "extracted": extracted, "false": false, "left_v": left})
+                      "extracted": extracted, "delivered_j": delivered, "false": false,
+                      "left_v": left})
     return waves
 
 
@@ -92,7 +135,7 @@ def figures(table):
 
 
 def left_on_piezo(counted):
-    """Least piezo voltage left after a counted conversion: the inverted residual with RCI on."""
+    """Least residual after a counted conversion, negative where it kept the peak's sign."""
     left = [wave["left_v"] for wave in counted if wave["left_v"] is not None]
     return {"v_left_v": min(left)} if len(left) == len(counted) else {}
 
