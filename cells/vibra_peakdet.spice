@@ -276,15 +276,19 @@ XMSN2  NSN1   VBN    NSN2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 a
 XMSN3  NSN2   VBN    NSN3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSN4  NSN3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PEAK = STEP and BEL
+* PEAK = STEP and BEL and not the hold-off
 * STEP can only rise while the hold follows a rising input, which keeps BEL
 * low, so no latch is needed to arm the comparator. A latch was tried and
 * left: where the simulator stepped over the end of the hold-off in one
-* point, it settled in its armed state.
+* point, it settled in its armed state. HOLDN takes PEAK down at once when
+* RESET rises, because STEP falls on nA and takes about 30 us, longer than
+* SETTLE, and a PEAK still high then starts a second conversion.
 XMG8P  PEAKN  STEP   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG9P  PEAKN  BEL    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG10P PEAKN  HOLDN  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG8N  PEAKN  STEP   NG8    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMG9N  NG8    BEL    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG9N  NG8    BEL    NG9    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG10N NG9    HOLDN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGOP  PEAK   PEAKN  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMGON  PEAK   PEAKN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
