@@ -13,11 +13,11 @@ JOBS      ?= 8
 RTL       := rtl/vibra_sequencer.sv
 COSIM     := rtl/vibra_sequencer_cosim.sv
 
-.PHONY: all build rtl gl test sim signoff pending plots clean
+.PHONY: all build rtl gl layout layout-plot test sim signoff crossings pending plots clean
 
 all: build
 
-build: rtl gl
+build: rtl gl layout
 
 #------------------------------------------------------------------------------
 # Sequencer views
@@ -42,6 +42,20 @@ build/gl/vibra_logic.spice: build/gl/vibra_sequencer.json scripts/gl2spice.py
 	$(PYTHON) scripts/gl2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
 #------------------------------------------------------------------------------
+# Drawn peak detector
+#------------------------------------------------------------------------------
+
+# Magic draws the devices from the PDK's generators, klayout.db places and
+# wires them.
+layout: build/layout/vibra_peakdet.gds
+
+build/layout/vibra_peakdet.gds: layout/vibra_peakdet.py cells/vibra_peakdet.spice
+	$(PYTHON) layout/vibra_peakdet.py build/layout
+
+layout-plot: build/layout/vibra_peakdet.gds
+	$(PYTHON) layout/vibra_peakdet.py --png $< doc/plots/peakdet_layout.png
+
+#------------------------------------------------------------------------------
 # Tests and benches
 #------------------------------------------------------------------------------
 
@@ -56,6 +70,15 @@ sim: build
 
 signoff: build
 	signoff run $(CONFIG) -j $(JOBS)
+
+# The block benches at the crossings of the operating range, outside CI.
+# Two jobs leave the rest of the machine to other runs.
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS     := startup track comptrip release inversion vddl vddl_loop \
+                 vhi ovknee zcs_turnoff idle
+
+crossings: rtl gl
+	signoff sim crossings/crossings.toml $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)
 
 pending:
 	@cat signoff/pending

@@ -36,10 +36,6 @@ RINP   PSRC   INP    100k
 XCMP   INP    INN    OUT    VST    0      PBL    VBN    vibra_peakdet_comp
 CLOAD  OUT    0      5f
 
-* a whole detector at rest, as the tracking-loop bench has it, which also
-* brings in the comparator's subcircuit
-XPD    0      VST    VST    0      VBN    VBP    0      PEAK   vibra_peakdet
-
 .save v(INP) v(INN) v(OUT) v(VST)
 .tran 2u 8m 0 5u
 

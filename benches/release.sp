@@ -69,10 +69,14 @@ let vhalf = v(VST)[0]/2
 let tpeak = -1
 meas tran tpeak when v(PEAK)=$&vhalf rise=1 td=$&trel
 let trest_from = tfall - 1m
+let rest_rs = -1e9
+let rest_hold = -1e9
 meas tran rest_rs avg v(xpd.rs) from=$&trest_from to=$&tfall
 meas tran rest_hold avg v(xpd.hold) from=$&trest_from to=$&tfall
-let rest_offset_mv = 1000*(rest_rs - rest_hold)
-print rest_offset_mv
+if rest_rs > -1e6 and rest_hold > -1e6
+  let rest_offset_mv = 1000*(rest_rs - rest_hold)
+  print rest_offset_mv
+end
 if tpeak > 0
   let early_fires = 0
   if tpeak < tfall

@@ -28,8 +28,11 @@ XMFS4  NFS3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 a
 
 * tail and input pair
 XMT    TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1   NA     RS     TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMI2   NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* each side in two halves, drawn ABBA
+XMI1A  NA     RS     TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI1B  NA     RS     TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI2A  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI2B  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Loads and mirrors. The push copy is one unit stronger (5:4), so the hold
 * settles about 8 mV below RS and the charger is firmly off once RS turns
@@ -61,8 +64,11 @@ XMDG   NG     NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 a
 XMC1   HOLD   NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2   HOLD   NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold, 5 pF
-XCH    HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* hold, 5 pF in four units (the kit's MIM cell stops at 30 um)
+XCH1   HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCH2   HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCH3   HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCH4   HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Droop sink of about 70 pA. It sets the charger current, and with it the
 * second pole, while the loop rests, and keeps the droop near 15 V/s.
@@ -85,11 +91,6 @@ XMRH   HOLD   RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 a
 * hundreds, so the hold is released at the input and not below it.
 XMPS   HOLD   PRESET RS     VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load
-CW1    HOLD   VSS    20f
-CW2    NG     VSS    5f
-CW3    RS     VSS    10f
-
 .ends vibra_peakdet_track
 
 *------------------------------------------------------------------------------
@@ -105,7 +106,9 @@ CW3    RS     VSS    10f
 .subckt vibra_peakdet_comp INP INN OUT VHI VSS PBL VBN
 
 * tail and input pair
-XMT    TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail is twice the bias unit (8 nA), because the comparator's delay
+* after the peak is most of the detector's lag at 0.8 V.
+XMT    TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMIP1  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMIP2  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMIP3  NA     INP    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -172,9 +175,6 @@ XMK2   NK1    VBN    NK2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1
 XMK3   NK2    VBN    NK3    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK4   NK3    VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire load
-CW1    OUT    VSS    5f
-
 .ends vibra_peakdet_comp
 
 *------------------------------------------------------------------------------
@@ -183,19 +183,55 @@ CW1    OUT    VSS    5f
 
 .subckt vibra_peakdet VR VHI VST VSS VBN VBP RESET PEAK
 
-* RC filter, 3.2 Mohm and 9.8 pF (5 kHz)
-* The filter is never reset. It follows VR through the conversion and the
-* hold-off, so the detector is released at the level VR really has (the
-* inverted residual with RCI on) and not at 0 V.
-XRF1   VR     NF1    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
-XRF2   NF1    NF2    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
-XRF3   NF2    NF3    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
-XRF4   NF3    NF4    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
-XRF5   NF4    NF5    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
-XRF6   NF5    NF6    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
-XRF7   NF6    NF7    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
-XRF8   NF7    VRF    VSS    sky130_fd_pr__res_high_po w=0.35 l=424
-XCF    VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* RC filter, 3.2 Mohm and 9.8 pF (5 kHz), in 32 straight segments and
+* eight capacitor units of the drawn array
+* The filter is emptied with the hold during RESET and refills from VR in
+* the hold-off (six time constants), so the detector is released at the
+* level VR really has (the inverted residual with RCI on) and not at 0 V.
+* Left charged, the filter capacitor pulled the floating VR back up to
+* 0.9 V after an extraction with RCI off, and the next peak at 0.8 V then
+* rose too little above that to arm the detector.
+XRF1   VR     NF1    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF2   NF1    NF2    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF3   NF2    NF3    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF4   NF3    NF4    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF5   NF4    NF5    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF6   NF5    NF6    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF7   NF6    NF7    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF8   NF7    NF8    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF9   NF8    NF9    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF10  NF9    NF10   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF11  NF10   NF11   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF12  NF11   NF12   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF13  NF12   NF13   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF14  NF13   NF14   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF15  NF14   NF15   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF16  NF15   NF16   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF17  NF16   NF17   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF18  NF17   NF18   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF19  NF18   NF19   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF20  NF19   NF20   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF21  NF20   NF21   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF22  NF21   NF22   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF23  NF22   NF23   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF24  NF23   NF24   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF25  NF24   NF25   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF26  NF25   NF26   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF27  NF26   NF27   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF28  NF27   NF28   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF29  NF28   NF29   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF30  NF29   NF30   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF31  NF30   NF31   VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XRF32  NF31   VRF    VSS    sky130_fd_pr__res_high_po w=0.35 l=106
+XCF1   VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+XCF2   VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+XCF3   VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+XCF4   VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+XCF5   VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+XCF6   VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+XCF7   VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+XCF8   VRF    VSS    sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+XMRF   VRF    RESET  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Local supply VPD = max(VHI, VR). The selectors of VHI leave a dead zone of
 * one pMOS threshold around VST in which VHI sags below VR, and the loop and
@@ -218,7 +254,10 @@ XMPI2  NPB2   NPB1   VPD    VPD   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1
 XMNI2  NPB2   NPB1   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSR  VPD    NPB1   VR     VPD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPSH  VPD    NPB2   VHI    VPD   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCPD   VPD    VSS    sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCPD1  VPD    VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCPD2  VPD    VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCPD3  VPD    VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCPD4  VPD    VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * loop and comparator
 XTRACK VRF    RS     HOLD   HOLD   RESET  PRESET VPD    VSS    VBN    PBL    vibra_peakdet_track
@@ -291,11 +330,5 @@ XMG9N  NG8    BEL    NG9    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1
 XMG10N NG9    HOLDN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGOP  PEAK   PEAKN  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMGON  PEAK   PEAKN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load
-CW1    VRF    VSS    20f
-CW2    PEAK   VSS    20f
-CW3    VPD    VSS    20f
-CW4    RISE   VSS    5f
 
 .ends vibra_peakdet

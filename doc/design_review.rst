@@ -215,3 +215,99 @@ changed plan worked the cases below through it.
        outputs pass kit buffers on VDDL; the idle and power-up benches hold
        the sequencer as kit cells
      - vddl bench, rows vddl_range_min, vddl_range_max
+
+4 Review of the first landed circuit
+====================================
+
+The first whole converter was reviewed after it landed: its cells, benches,
+measurement code and configuration were read, block decks were run at one
+corner, and the harvest bench was run at the locked points and at points
+that no row names. The findings and their covers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - 1.0 V, RCI on, VST 2.2 V, tt, mismatch samples 2 and 4: after the
+       release that follows inversion the filter steps onto the residual,
+       the step detector arms on an absolute level that the residual alone
+       crosses, and the hold's overshoot fires PEAK 25 to 430 us later
+     - high
+     - the filter is never reset; the hold is preset to the shifted input
+       during an analog hold-off of about 200 us after RESET; the detector
+       arms once the hold has risen about 0.45 V since the hold-off, through
+       a coupling capacitor; PEAK is gated by the hold-off; mirror units of
+       the tracking amplifier four times and of the comparator twice the area
+     - release bench, rows release_quiet (20 samples), release_quiet_corners,
+       release_rest_offset (20 samples, mean less three sigma); comptrip
+       bench, row comparator_trip (20 samples, mean less three sigma);
+       row main_function_typ
+   * - F2
+     - VHI sags one threshold below max(VST, VR): 0.30 V at ff_hot, 3.6 V,
+       2.0 V; 0.48 V below VST at tt, 2.2 V, 1.0 V
+     - medium
+     - a common-gate comparator, its reference enabled by VR, drives two
+       selector switches (the gate of the VST side at VHI level); the
+       cross-coupled pair stays for start-up
+     - vhi bench, rows vhi_margin_slow, vhi_margin, vhi_selector_idle; its
+       bias from VST is listed (vhi-bias-port)
+   * - F3
+     - the tail after the early ZCS trip runs through MPA's body diode for
+       about 2.4 us a conversion, and ngspice credits it all to storage
+     - medium
+     - measured: 1.06 to 1.99 mA is left when MPA opens, set by the ZCS
+       early threshold; a lower-offset pair and threshold are not built
+     - zcs_turnoff bench, rows zcs_turnoff_current and
+       zcs_turnoff_current_mismatch (10 samples), zcs_tail_energy and its
+       mismatch row (both pending)
+   * - F4
+     - the inversion ratio was abs(v_end / v_start), so with the direct
+       switches held open the bench printed 0.9999 and met its row
+     - high
+     - k is the signed ratio -v_end / v_start, and the bench prints the
+       largest coil current from P1 to P2, which must reach 2.8 mA
+     - inversion bench, rows inversion_ratio and inversion_current; with
+       EN_D1 held low k is -0.9999 and the current 0.6 uA
+   * - F5
+     - the inverted residual was read from abs(V(P1) - V(P2)), so a residual
+       of the peak's own sign met the row
+     - high
+     - the residual is taken in the sense opposite to its half-wave's peak,
+       so one that was not inverted is negative
+     - row inverted_residual; measurement tests of a same-sign residual on a
+       P1 and on a P2 half-wave
+   * - F9
+     - every conversion started after the peak counted as an extraction, so
+       three empty conversions met low_amplitude_extractions
+     - medium
+     - an extraction must leave the piezo below 75 % of its peak in the
+       peak's sense and deliver over 20 % of 0.5 CP Vpk^2 into storage
+     - row low_amplitude_extractions; measurement tests of a stuck
+       conversion, one that delivers nothing and three empty ones
+   * - F10
+     - a start-up that never lets go (about 1.5 uA of kick) met the 8 nA
+       floor
+     - medium
+     - a ceiling of 32 nA, twice the nominal reference, on the same figure
+     - startup bench, row bias_startup_ceiling; with the start-up held on
+       the figure is 381 to 1589 nA
+   * - F12
+     - make test in a new clone stopped with "No module named pytest"
+     - medium
+     - the test target installs requirements.txt with the interpreter that
+       runs the tests
+     - make test in a clean clone with an empty HOME; .ci/run
+   * - F13
+     - OV knee at 3.86 V at ff_hot, 3.6 V, so every second half-wave at
+       1.5 V with RCI on is an OV conversion
+     - medium
+     - knee re-centred on three pMOS diodes, a long MOD and one wide sink:
+       4.28 to 4.72 V over corners
+     - ovknee bench, rows ov_knee_low, ov_knee_high and their mismatch rows
+       (8 samples); piezo ceiling rows; the spread is listed (ov-knee-spread)

@@ -121,6 +121,16 @@ Arm latch set by one time step
   can only rise while the hold follows a rising input, so PEAK is STEP and
   BEL.
 
+PEAK outlasting SETTLE
+  Without the arm latch, PEAK followed STEP, and STEP falls on nA about
+  30 us after RESET rises, longer than the 16 cycles of SETTLE. With RCI off
+  the hold and the shifted input both sit near 0 V in SETTLE, so BEL stayed
+  high and the sequencer saw PEAK again as it entered PARK and started a
+  second, empty conversion at once. Efficiency at 2.0 V with RCI off fell
+  to 57 % at tt, and at 0.8 V with RCI on one mismatch sample inverted its
+  residual back and then never converted again (see the open note on
+  recovery). PEAK is now also gated by HOLDN, which falls with RESET.
+
 Deck parameters in a control section
   The release bench first wrote its windows as ``{tfall-1m}`` inside the
   control section, where ngspice does not expand deck parameters, so every
@@ -139,6 +149,30 @@ Inverted residual and extractions counted without a sign
   in the sense opposite to its half-wave's peak, and an extraction must
   leave the piezo below 75 % of its peak and deliver over 20 % of its
   energy into storage.
+
+Comparator wiring on the drawn detector
+  The first extracted layout missed detection_block at ff_hot, 0.8 V
+  (91.78 %, one sample). The comparator's load nodes NA and NB carried 130
+  to 165 fF of wiring, because every load unit had its own guard ring in a
+  250 um row, and NA and NB ran on neighbouring tracks with 40 fF between
+  them. The load units now share one guard ring, and NA and NB sit at
+  opposite ends of every channel and trunk. After the filter reset came
+  back (one device more, so other mismatch draws), one sample gave 91.19 %;
+  the comparator's tail was doubled to 8 nA, and the least is 92.14 %.
+
+Inner subcircuits of a drawn block
+  The track and comptrip benches stopped with "unknown subckt
+  vibra_peakdet_track" once the detector had its layout key, because the
+  extracted netlist is flat. The loop and the comparator are listed as
+  cells whose schematic is taken from the detector's file.
+
+Filter charge holding up VR
+  With the filter never reset, its 9.8 pF pulled the floating VR back up to
+  0.9 V after an extraction with RCI off, since no rectifier device drives
+  VR below a threshold. The next peak at 0.8 V then raised the hold by
+  0.41 V only, short of the 0.45 V step, and the converter stopped after
+  its first conversion. The filter is emptied with the hold during RESET
+  again, and the hold-off lets it refill from VR before the hold is preset.
 
 Metastable polarity latch
   The NAND latch that first formed POL settled metastable at the operating

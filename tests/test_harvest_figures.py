@@ -202,3 +202,27 @@ def test_residual_of_early_half_waves_is_not_counted(tmp_path):
 def test_no_residual_figure_without_every_conversion(tmp_path):
     values = figures_of(harvest_case.build(PEAKS, skip=(5,), left=[1.2] * 6), tmp_path)
     assert "v_left_v" not in values
+
+
+#------------------------------------------------------------------------------
+# Peak taken in the half-wave's own sense
+#------------------------------------------------------------------------------
+
+def test_inverted_residual_above_the_peak(tmp_path):
+    """With RCI on, the inverted residual can exceed the peak within its window."""
+    peaks = [2.0, 2.9, 2.9, 2.9, 2.9, 2.9]
+    values = figures_of(harvest_case.build(peaks, left=[3.1] * 6), tmp_path)
+    assert values["extractions"] == 3
+    assert values["false_detections"] == 0
+    assert values["v_left_v"] == pytest.approx(3.1, abs=1e-3)
+    assert values["eta_pct"] == pytest.approx(75.0, rel=5e-3)
+
+
+def test_same_sign_rise_above_the_peak_is_no_extraction(tmp_path):
+    """A piezo that rises past its peak in the peak's sense after BUSY was not extracted."""
+    peaks = [2.0, 2.9, 2.9, 2.9, 2.9, 2.9]
+    left = [1.2] * 6
+    left[4] = -3.1
+    values = figures_of(harvest_case.build(peaks, left=left), tmp_path)
+    assert values["extractions"] == 2
+    assert values["false_detections"] == 1

@@ -56,6 +56,16 @@ def half_wave(number):
     return (number - 0.5) * period, (number + 0.5) * period
 
 
+def half_wave_sense(number):
+    """Sign of P1 - P2 at the peak of half-wave number.
+
+    Odd half-waves peak with P1 high. The peak is searched in that sense only,
+    because with RCI on the inverted residual and the fall after it can pass
+    the peak's magnitude in the other sense before the window ends.
+    """
+    return 1.0 if number % 2 else -1.0
+
+
 def conversion_starts(table):
     return rising_edges(table["time"], table["v(busy)"], 0.5 * table["v(vsrc)"])
 
@@ -73,7 +83,6 @@ def classify(table):
     """
     time = table["time"]
     piezo = table["v(p1)"] - table["v(p2)"]
-    magnitude = np.abs(piezo)
     power = table["v(vsrc)"] * table["i(vstore)"]
     starts = conversion_starts(table)
     ends = conversion_ends(table)
@@ -83,9 +92,9 @@ def classify(table):
         inside = (time >= begin) & (time <= end)
         if np.count_nonzero(inside) < 2:
             raise WaveformError(f"half-wave {number} holds no samples")
-        peak_index = np.argmax(np.where(inside, magnitude, -1.0))
-        peak_time, peak_volts = time[peak_index], magnitude[peak_index]
-        sense = 1.0 if piezo[peak_index] >= 0 else -1.0
+        sense = half_wave_sense(number)
+        peak_index = np.argmax(np.where(inside, sense * piezo, -np.inf))
+        peak_time, peak_volts = time[peak_index], sense * piezo[peak_index]
         own = [start for start in starts if begin <= start < end]
         after = [start for start in own if start >= peak_time - PEAK_TOLERANCE]
         false = len(own) - (1 if after else 0)
