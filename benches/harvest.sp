@@ -30,7 +30,11 @@ cstore vst 0 22u
 * Run
 *------------------------------------------------------------------------------
 
-.options method=gear maxord=2 klu
+* Bypass halves the cost of a time point. With it, reltol 5e-4 keeps every
+* locked point at tt within 0.13 points of efficiency and 0.27 % of power
+* of a reltol 1e-4 reference, with equal counts; bypass at the default
+* reltol missed power by 0.47 % at 1.0 V with RCI on.
+.options method=gear maxord=2 klu bypass=1 reltol=5e-4
 .tran 0.1u 54.17m 0 50u
 .save v(p1) v(p2) v(lx1) v(lx2) v(busy) v(vsrc) i(vstore)
 

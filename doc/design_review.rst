@@ -239,15 +239,16 @@ that no row names. The findings and their covers are listed below.
        the step detector arms on an absolute level that the residual alone
        crosses, and the hold's overshoot fires PEAK 25 to 430 us later
      - high
-     - the filter is never reset; the hold is preset to the shifted input
-       during an analog hold-off of about 200 us after RESET; the detector
+     - the filter and the hold are emptied during RESET; in an analog
+       hold-off of about 200 us after it the filter refills from VR and the
+       hold is preset to the shifted input; the detector
        arms once the hold has risen about 0.45 V since the hold-off, through
        a coupling capacitor; PEAK is gated by the hold-off; mirror units of
        the tracking amplifier four times and of the comparator twice the area
-     - release bench, rows release_quiet (20 samples), release_quiet_corners,
-       release_rest_offset (20 samples, mean less three sigma); comptrip
-       bench, row comparator_trip (20 samples, mean less three sigma);
-       row main_function_typ
+     - release bench, rows release_quiet (20 samples) and
+       release_quiet_corners; goal detector_rest_margin_mv on the rest
+       offset and the comparator trip point, each at its mean less three
+       sigma over 20 samples; row main_function_typ
    * - F2
      - VHI sags one threshold below max(VST, VR): 0.30 V at ff_hot, 3.6 V,
        2.0 V; 0.48 V below VST at tt, 2.2 V, 1.0 V
@@ -311,3 +312,20 @@ that no row names. The findings and their covers are listed below.
        4.28 to 4.72 V over corners
      - ovknee bench, rows ov_knee_low, ov_knee_high and their mismatch rows
        (8 samples); piezo ceiling rows; the spread is listed (ov-knee-spread)
+   * - F11
+     - one harvest run cost 4.4 to 6.2 CPU minutes alone, and CI took 29
+       minutes on eight cores before the drawn block and the new benches
+     - high
+     - bypass with reltol 5e-4 in the harvest deck, judged against a
+       reltol 1e-4 reference at every locked point at tt; the rectifier's
+       30 instances merged into 12
+     - CPU time of one harvest run and the wall time of CI, recorded in the
+       README
+   * - F14
+     - detection fired 57 to 69 mV below the half-wave maximum against
+       about 25 mV in the plan
+     - low
+     - the comparator's tail doubled to 8 nA; the lag is still 50 to 60 mV
+       at 100 V/s in the release bench, because the comparator's delay at
+       small overdrive dominates
+     - rows detection, detection_corners, detection_block (extracted)
