@@ -65,9 +65,12 @@ vibra_bulksel
 
 vibra_peakdet
   ``VR VHI VST VSS VBN VBP RESET PEAK``. Supplied from VHI. RESET (VST level)
-  empties the filter and the hold. PEAK (VST level) rises once the filtered VR
-  has fallen about 15 mV below the hold, and only after the hold has risen by
-  a fixed step since RESET fell.
+  empties the filter and the hold. For about 200 us after RESET falls (the
+  hold-off) the filter refills from VR and the hold is preset to the shifted
+  input, and PEAK is held low. PEAK (VST level) then rises once the filtered
+  VR has fallen about 14 mV below the hold, and only after the hold has risen
+  by about 0.45 V since the hold-off ended. The block is drawn
+  (``make layout``) and simulated from its extracted netlist.
 
 vibra_zvs
   ``LX1 VST VSS IBOOST ZVS``. ZVS (VST level) is high while V(LX1) is below
