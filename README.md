@@ -91,11 +91,26 @@ The plots below come from run A at tt (schematic). They are drawn by
 ![harvest, RCI off](doc/plots/harvest_rci_off.png)
 ![harvest, RCI on](doc/plots/harvest_rci_on.png)
 
+The detector now arms on a rise since its release and is drawn
+(`make layout`, `doc/plots/peakdet_layout.png`, 90,419 um^2); every bench
+that holds it simulates its extracted netlist, while the track and comptrip
+benches hold its loop and comparator as schematics. `signoff run
+signoff/peakdet.toml` ended in SIGNOFF PASS in run C (detection_block least
+92.14 %, ff_hot, 0.8 V, extracted). With the new detector at tt
+(schematic, single runs): main function 15.5 to 16.7 uW over 5 samples
+(met), 2.0 V RCI off 74.8 %, 0.8 V RCI on 55.5 % with 3 extractions. The
+table above is from run A and older circuits; run C did not finish (one
+harvest run at ff_hot, 2.0 V, RCI on, was still running after 75 minutes),
+so its figures are not in the table.
+
+![drawn peak detector](doc/plots/peakdet_layout.png)
+
 ## Runs
 
 | run | what | where |
 |---|---|---|
 | A | `.ci/run` in a clean clone with an empty HOME: build, tests and `signoff run signoff/vibra.toml -j 8`, ending in SIGNOFF OPEN | this machine, eight cores, 52 min 10 s |
+| C | `.ci/run` of commit fa7128c in a clean clone beside the locked limits with an empty HOME, beside other work on the machine: build, tests, SIGNOFF PASS for peakdet; vibra did not finish within the session | this machine, eight cores, over 90 min |
 | B | the same `.ci/run` after comment and power-up window changes, in a clean clone beside the locked limits (lock check passed), ending in SIGNOFF OPEN with the figures of run A | this machine, eight cores, about 61 min |
 
 Run A took 52 minutes of wall time on eight cores, against a CI budget of 30
@@ -140,3 +155,11 @@ sign-off run.
 - `doc/interfaces.rst`: ports, levels and bias distribution of the blocks.
 - `doc/design_review.rst`: faults found in the plan and how each is covered.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: block benches at the crossings of the operating range (`make crossings`), with misses.
+
+The harvest deck runs with bypass and reltol 5e-4. Against a reltol 1e-4
+reference at tt (schematic), every locked point kept its counts, and
+efficiency and power stayed within 0.13 points and 0.27 %. One run at 1.0 V
+with RCI on took 337 CPU s with it, 514 s with the old settings and 1404 s
+at reltol 1e-4, all under a fully loaded machine; the time of a run alone
+was not measured again.
