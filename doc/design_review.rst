@@ -256,8 +256,9 @@ that no row names. The findings and their covers are listed below.
      - a common-gate comparator, its reference enabled by VR, drives two
        selector switches (the gate of the VST side at VHI level); the
        cross-coupled pair stays for start-up
-     - vhi bench, rows vhi_margin_slow, vhi_margin, vhi_selector_idle; its
-       bias from VST is listed (vhi-bias-port)
+     - vhi bench, rows vhi_margin_slow, vhi_margin, vhi_selector_idle; the
+       selector stalled the ff_hot harvest run at 2.0 V with RCI on, so the
+       first cut is back and both margin rows are open
    * - F3
      - the tail after the early ZCS trip runs through MPA's body diode for
        about 2.4 us a conversion, and ngspice credits it all to storage

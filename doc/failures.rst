@@ -174,6 +174,14 @@ Filter charge holding up VR
   its first conversion. The filter is emptied with the hold during RESET
   again, and the hold-off lets it refill from VR before the hold is preset.
 
+Harvest run stalled by the biased VHI selector
+  With the biased VHI selector, the harvest run at ff_hot, 2.0 V with RCI on
+  had not finished after 90 minutes in a clean-clone run, where the same
+  deck with the first-cut selector reached 54 ms in 8 minutes. The cause
+  was not found (a slow oscillation of the selector's comparator around
+  VR = VST is suspected). The first-cut selector is back, and the VHI rows
+  stand open.
+
 Metastable polarity latch
   The NAND latch that first formed POL settled metastable at the operating
   point and drew 7 to 25 uA in idle. POL is now a single-ended sense with an

@@ -99,9 +99,9 @@ signoff/peakdet.toml` ended in SIGNOFF PASS in run C (detection_block least
 92.14 %, ff_hot, 0.8 V, extracted). With the new detector at tt
 (schematic, single runs): main function 15.5 to 16.7 uW over 5 samples
 (met), 2.0 V RCI off 74.8 %, 0.8 V RCI on 55.5 % with 3 extractions. The
-table above is from run A and older circuits; run C did not finish (one
-harvest run at ff_hot, 2.0 V, RCI on, was still running after 75 minutes),
-so its figures are not in the table.
+table above is from run A and older circuits; the figures of run C are in
+its build folder only, and run C's wall time (102 min 51 s) is over the
+30-minute aim because one harvest run stalled until its time-out.
 
 ![drawn peak detector](doc/plots/peakdet_layout.png)
 
@@ -110,7 +110,7 @@ so its figures are not in the table.
 | run | what | where |
 |---|---|---|
 | A | `.ci/run` in a clean clone with an empty HOME: build, tests and `signoff run signoff/vibra.toml -j 8`, ending in SIGNOFF OPEN | this machine, eight cores, 52 min 10 s |
-| C | `.ci/run` of commit fa7128c in a clean clone beside the locked limits with an empty HOME, beside other work on the machine: build, tests, SIGNOFF PASS for peakdet; vibra did not finish within the session | this machine, eight cores, over 90 min |
+| C | `.ci/run` of commit fa7128c in a clean clone beside the locked limits with an empty HOME, beside other work on the machine: build, tests, SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (main_function_typ sample 5 at 14.54 uW, vhi_margin_slow at ff_hot, and the ff_hot harvest run at 2.0 V with RCI on stopped at its 90-minute time-out; all three now in signoff/pending, the biased VHI selector taken out) | this machine, eight cores, 102 min 51 s wall, 279 CPU min, against the 30-minute aim |
 | B | the same `.ci/run` after comment and power-up window changes, in a clean clone beside the locked limits (lock check passed), ending in SIGNOFF OPEN with the figures of run A | this machine, eight cores, about 61 min |
 
 Run A took 52 minutes of wall time on eight cores, against a CI budget of 30
