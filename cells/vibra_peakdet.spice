@@ -315,6 +315,33 @@ XMSN2  NSN1   VBN    NSN2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 a
 XMSN3  NSN2   VBN    NSN3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSN4  NSN3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Valley reference
+* While the detector is not armed and the input is below the hold, a 2 nA
+* sink pulls the hold down (about 400 V/s against 0.75 V/ms for the fastest
+* input) and RISE is kept at VSS, so the hold follows the input into each
+* valley and the step is counted from there, not from the level at release.
+* Without it a detector released near the top of a steady swing (power-up
+* with the piezo already vibrating, or a residual of the wrong sign) never
+* saw a rise of 0.45 V again and stayed silent. The sink is half a bias
+* unit and is off whenever the input rises or STEP is high, so neither the
+* tracking nor the held peak sees it. A switch from the hold to RS in place
+* of the sink put the comparator in a loop around its own inputs, which
+* chattered. VALLEY = BEL and not STEP and not the hold-off. The inverter on
+* STEP is long because STEP falls on nA.
+XMVSP  STEPN  STEP   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVSN  STEPN  STEP   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV1P  VALN   BEL    VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV2P  VALN   STEPN  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV3P  VALN   HOLDN  VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV1N  VALN   BEL    NV1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV2N  NV1    STEPN  NV2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV3N  NV2    HOLDN  VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVOP  VALLEY VALN   VST    VST   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVON  VALLEY VALN   VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRV   RISE   VALLEY VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVW   HOLD   VALLEY NVK    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVK   NVK    VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * PEAK = STEP and BEL and not the hold-off
 * STEP can only rise while the hold follows a rising input, which keeps BEL
 * low, so no latch is needed to arm the comparator. A latch was tried and

@@ -248,6 +248,29 @@ Power-up runs stopped by the time-out
   rule. The run now sets xtrtol to 7, uses gear integration and the KLU
   solver, and stops as READY rises, which ends every figure of the bench.
 
+Detector silent on a swing that was already there
+  Released at 22 ms on a steady symmetric 2.0 V swing (tt, extracted
+  detector), the detector never fired in the next 38 ms. The hold was
+  preset to VR near its maximum, and a peak hold with 15 V/s of droop never
+  rose 0.45 V above that again. The arming step is now counted from the last
+  valley, as described in the next two notes.
+
+Valley switch chattering with the comparator
+  The first valley reference closed a switch from the hold to RS while the
+  unarmed detector saw its input below the hold. The switch shorted the
+  comparator's inputs, so the comparator sat at its threshold in a loop
+  around itself, the solver rang on every step, and at ff_hot 2.0 V RISE
+  jumped 0.86 V in one step and fired PEAK at 58 % of the maximum. Which
+  run showed it depended on ngspice's compatibility mode. The switch was
+  replaced by a current sink.
+
+Valley sink starving the tracking loop
+  A 2 nA sink on the hold for as long as the detector was unarmed loaded the
+  tracking loop during the rise, and in mismatch sample 2 the charger could
+  not overcome it, so the hold stayed near 0.1 V and ten of sixty
+  detection_block runs gave no PEAK. The sink now acts only while the input
+  is below the hold (VALLEY).
+
 2 Sequencer
 ===========
 
