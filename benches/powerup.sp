@@ -7,6 +7,9 @@ vibra-invert power-up bench
 * The sequencer is held as kit cells, because only they power up in an
 * unknown state as silicon does.
 .param vdd=2.2 tramp=1e-6
+.param tau_store=11u
+.csparam t_ramp={tramp}
+.csparam t_store={tau_store}
 .include $ROOT/cells/vibra_core.spice
 .include $ROOT/build/gl/vibra_logic.spice
 .include $ROOT/benches/lib/board.spice
@@ -14,7 +17,7 @@ vibra-invert power-up bench
 xdut p1 p2 lx1 lx2 vst 0 clk clkreq busy rci_en
 + inv0 inv1 inv2 inv3 inv4 inv5 inv6 vibra_core
 
-xboard p1 p2 lx1 lx2 vst clk clkreq rci_en
+xboard p1 p2 lx1 lx2 vpin clk clkreq rci_en
 + inv0 inv1 inv2 inv3 inv4 inv5 inv6 vibra_board
 + vp0=0 vdd={vdd} rci=1
 
@@ -22,17 +25,20 @@ xboard p1 p2 lx1 lx2 vst clk clkreq rci_en
 * Storage ramp
 *------------------------------------------------------------------------------
 
+* The storage capacitor sits at the pin, so the core's own current is read
+* on a 0 V meter between the pin and the core.
 vstore vsrc 0 pwl(0 0 {tramp} {vdd})
-rstore vsrc vst 0.5
-cstore vst 0 1n
+rstore vsrc vpin 0.5
+cstore vpin 0 22u
+vmeter vpin vst 0
 
 *------------------------------------------------------------------------------
 * Run
 *------------------------------------------------------------------------------
 
 .options klu method=gear maxord=2
-.tran 0.1u {tramp + 3m} 0 10u
-.save v(vst) i(vstore) v(xdut.ready) v(lx2) v(xboard.lx_mid)
+.tran 0.1u {tramp + 1m} 0 10u
+.save v(vst) i(vmeter) v(xdut.ready) v(xdut.vddl) v(lx2) v(xboard.lx_mid)
 
 .control
 set num_threads=1
@@ -40,34 +46,49 @@ set num_threads=1
 * XSPICE devices cut trtol to 1 unless told otherwise. With trtol at 7 and
 * gear integration the slow ramp takes a thirteenth of the time points.
 set xtrtol=7
-
-* The rows end at READY, so the run stops there.
-stop when v(xdut.ready) gt 1.2
 run
-let i_coil = abs(v(xboard.lx_mid) - v(lx2)) / 23
-let i_core = -i(vstore)
-meas tran vst_top max v(vst)
-let vst_level = 0.99 * vst_top
-meas tran t_top when v(vst)=$&vst_level rise=1
-let t_settled = t_top + 10e-6
 
-* The run ends just past READY's edge, so its last rise is READY's. Any
-* earlier pulse above 1.2 V would itself release the logic, so the run
-* rightly ends there.
-meas tran t_ready when v(xdut.ready)=1.0 rise=last
-meas tran coil_max max i_coil from=0 to=$&t_ready
+let i_coil = abs(v(xboard.lx_mid) - v(lx2)) / 23
+let i_core = i(vmeter)
+
+* Coil current over the whole run
+meas tran coil_max max i_coil
 let i_coil_max_ma = coil_max * 1e3
 print i_coil_max_ma
 
-* The supply window closes as READY leaves 0.1 V. Its own edge switches
-* every gate that READY drives, and their charging current is not a path
-* that conducts before READY. On a slow ramp READY can rise before the ramp
-* ends, which leaves no window.
-meas tran t_release when v(xdut.ready)=0.1 rise=last
-if t_settled < t_release
-  meas tran core_max max i_core from=$&t_settled to=$&t_release
+* READY must rise once, with VDDL inside its range. It may follow the
+* ramp for a few hundred mV at the very start, so its edge is its last rise.
+let t_end = t_ramp + 1m - 1u
+meas tran t_ready when v(xdut.ready)=1.0 rise=last
+meas tran t_edge when v(xdut.ready)=0.1 rise=last
+meas tran vddl_ready find v(xdut.vddl) at=$&t_ready
+let t_before = t_edge - 1u
+let t_after = t_ready + 10u
+meas tran ready_before max v(xdut.ready) from=0 to=$&t_before
+meas tran ready_after min v(xdut.ready) from=$&t_after to=$&t_end
+
+* Supply windows
+* The peak current is bounded from one time constant of 0.5 ohm and 22 uF
+* after the ramp up to 1 us before READY's edge, and again from 10 us after
+* it to the end, which on the slow ramp covers the climb with the switches
+* released. READY's edge itself charges the gates that it releases and takes
+* the sequencer out of reset, so across it the charge is bounded instead.
+if ready_before < 1.0 and ready_after > 1.0 and t_after < t_end
+  let t_open = t_ramp + t_store
+  meas tran peak_after max i_core from=$&t_after to=$&t_end
+  let core_max = peak_after
+  if t_open < t_before
+    meas tran peak_before max i_core from=$&t_open to=$&t_before
+    if peak_before > core_max
+      let core_max = peak_before
+    end
+  end
+  meas tran q_edge integ i_core from=$&t_before to=$&t_after
   let i_vst_max_ua = core_max * 1e6
-  print i_vst_max_ua
+  let q_ready_pc = q_edge * 1e12
+  let vddl_ready_v = vddl_ready
+  let t_ready_ms = t_ready * 1e3
+  print i_vst_max_ua q_ready_pc vddl_ready_v t_ready_ms
 end
 .endc
 .end

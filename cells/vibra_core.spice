@@ -10,7 +10,7 @@
 *------------------------------------------------------------------------------
 
 xbias    VST VSS VBN VBP BOOST IBOOST BIAS_OK vibra_bias
-xvddl    VST VDDL VBN VBP VSS vibra_vddl
+xvddl    VST VDDL VBN VBP VSS VDDL VOK vibra_vddl
 xbulksel VST VR LX1 VHI VWS VSS vibra_bulksel
 
 *------------------------------------------------------------------------------
@@ -33,7 +33,7 @@ xswitches P1 P2 VR LX1 LX2 VST VHI VWS VDDL VSS READY
 * Interface and sequencer
 *------------------------------------------------------------------------------
 
-xiface VST VDDL VSS VBN BIAS_OK READY RSTN_L PEAK OV POL ZVS ZCS CLK RCI_EN
+xiface VST VDDL VSS VBN BIAS_OK VOK READY RSTN_L PEAK OV POL ZVS ZCS CLK RCI_EN
 + INV_LEN0 INV_LEN1 INV_LEN2 INV_LEN3 INV_LEN4 INV_LEN5 INV_LEN6
 + PEAK_L OV_L POL_L ZVS_L ZCS_L CLK_L RCI_L
 + INV_L0 INV_L1 INV_L2 INV_L3 INV_L4 INV_L5 INV_L6
@@ -65,5 +65,6 @@ cw_zcs  ZCS  VSS 20f
 cw_pk   PEAK VSS 20f
 cw_arm  ZCS_ARM VSS 20f
 cw_rst  PD_RESET VSS 20f
+cw_vok  VOK  VSS 20f
 
 .ends vibra_core

@@ -66,12 +66,21 @@ XMNA Y A NM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 XMNB NM B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vibra_iface_nand_long
 
+.subckt vibra_iface_oai_long A B C Y VST VSS
+XMPC Y C VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPA NP A VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB Y B NP VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC Y C NM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNA NM A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB NM B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vibra_iface_oai_long
+
 .subckt vibra_iface_inv A Y VST VSS
 XMP Y A VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vibra_iface_inv
 
-.subckt vibra_iface VST VDDL VSS VBN BIAS_OK READY RSTN_L PEAK OV POL ZVS ZCS CLK RCI_EN
+.subckt vibra_iface VST VDDL VSS VBN BIAS_OK VOK READY RSTN_L PEAK OV POL ZVS ZCS CLK RCI_EN
 + INV_LEN0 INV_LEN1 INV_LEN2 INV_LEN3 INV_LEN4 INV_LEN5 INV_LEN6
 + PEAK_L OV_L POL_L ZVS_L ZCS_L CLK_L RCI_L INV_L0 INV_L1 INV_L2 INV_L3 INV_L4 INV_L5 INV_L6
 + CLKREQ_L BUSY_L RESET_L BOOST_L ARM_L CLKREQ BUSY PD_RESET BOOST ZCS_ARM
@@ -133,18 +142,11 @@ XMNS6 NS6 VBN NS7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.
 XMNS7 NS7 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB NPB NPB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VDDL good
-* The detector trips where VDDL carries 2 nA through two stacked nMOS,
-* near 1.3 V at tt, and stays below the lowest regulated VDDL at ss and
-* 0 C.
-XMPD ND NPB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMND ND VDDL NDS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNDD NDS NDS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ND moves on 2 nA, so the two stages after it are long to bound the
-* current through them while it crosses.
-XMPG VGOOD ND VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNG VGOOD ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGEN BIAS_OK VGOOD ENB VST VSS vibra_iface_nand_long
+* Enable
+* VOK from the regulator says that VDDL is regulated. It falls under the
+* clocked load, so READY holds the enable once it has risen, and only
+* BIAS_OK clears it.
+XGEN VOK READY BIAS_OK ENB VST VSS vibra_iface_oai_long
 
 * Delay
 * A 2 nA copy charges the capacitor once ENB falls. The capacitor starts

@@ -34,21 +34,23 @@ XMP11   HBD2     HD2      VST      VST   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf
 XMP12   HD2      HBD2     VST      VST   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reset
-* Until READY each latch is held in its EN-low state and both of its input
-* paths are open, so a latch never fights an input while VDDL is still
-* rising (two latches drew 13 uA at VDDL = 0.8 V without it), and the hold
-* draws nothing from an EN output that is high. The READY gating after
-* the shifters still holds MNX1 and MNX2 on before READY. The series nMOS
-* are twice the input nMOS with their gates at VST, so the inputs keep
-* most of their 1.45 V drive. The holds only work against the latch pMOS.
+* Until READY each latch is held in the state that the sequencer's reset
+* gives its enable (EN_X1 and EN_X2 high, the others low) and both of its
+* input paths are open, so a latch never fights an input while VDDL is
+* still rising (two latches drew 13 uA at VDDL = 0.8 V without it), and
+* none flips as READY rises. Held in their low state, the MNX1 and MNX2
+* latches flipped on READY's edge while their drivers already took the
+* latch path, a race that could drop both gates. The series nMOS are
+* twice the input nMOS with their gates at VST, so the inputs keep most of
+* their 1.45 V drive. The holds only work against the latch pMOS.
 XMNRS   NRS      READY    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNHS   HS       RB       VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNES   NES      READY    EN_S     VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNRX1  NRX1     READY    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNHX1  HX1      RB       VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNHX1  HBX1     RB       VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNEX1  NEX1     READY    EN_X1    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNRX2  NRX2     READY    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNHX2  HX2      RB       VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNHX2  HBX2     RB       VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNEX2  NEX2     READY    EN_X2    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNRPA  NRPA     READY    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNHPA  HPA      RB       VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -139,8 +141,15 @@ XMP36   GSP      SP1      VHI      VHI   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5
 XMN38   GSP      SP1      VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * bootstrapped gate of the S nMOS, referred to VR
+* The boost capacitor's top plate TS is refilled from VST through MP37
+* alone, which is long so that the refill never draws more than a few uA.
+* A fast ramp leaves TS below VST, because BS is pulled to VSS only once
+* SREQB exists and TS falls with it, and a wide MP37 refilled those 18 pF
+* after the ramp at 1.4 mA. The refill now takes a few us, and S closes
+* once per conversion, milliseconds apart. The 6 pF boosts of the direct
+* switches are refilled the same way.
 XMN39   BS       SREQB    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP37   TS       GSN      VST      TS    sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP37   TS       GSN      VST      TS    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refill limited to a few uA
 XMN40   GSN      SREQB    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.5 pF of gate off in a few ns
 XMP38   GSN      XS       TS       TS    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMN41   VR       GSN      BS       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ carries the boost capacitor charge
@@ -219,7 +228,7 @@ XMN67   OFFD2    OND2     VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 
 * MA1, P1 to LX1
 XMN68   LX1      GA1      P1       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2  $ 10 ohm at VGS 2 V with body effect
 XMN69   BA1      OFFD1    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP65   TA1      GA1      VST      TA1   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP65   TA1      GA1      VST      TA1   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refill limited to a few uA
 XMN70   GA1      OFFD1    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 pF of gate off in about 2 ns
 XMP66   GA1      XA1      TA1      TA1   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN71   BA1      GA1      P1       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -232,7 +241,7 @@ CGA1W  GA1      VSS      0.1p  $ wire load
 * MB2, P2 to LX2
 XMN74   LX2      GB2      P2       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2  $ 10 ohm at VGS 2 V with body effect
 XMN75   BB2      OFFD1    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP68   TB2      GB2      VST      TB2   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP68   TB2      GB2      VST      TB2   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refill limited to a few uA
 XMN76   GB2      OFFD1    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 pF of gate off in about 2 ns
 XMP69   GB2      XB2      TB2      TB2   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN77   BB2      GB2      P2       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -245,7 +254,7 @@ CGB2W  GB2      VSS      0.1p  $ wire load
 * MA2, P2 to LX1
 XMN80   LX1      GA2      P2       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2  $ 10 ohm at VGS 2 V with body effect
 XMN81   BA2      OFFD2    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP71   TA2      GA2      VST      TA2   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP71   TA2      GA2      VST      TA2   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refill limited to a few uA
 XMN82   GA2      OFFD2    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 pF of gate off in about 2 ns
 XMP72   GA2      XA2      TA2      TA2   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN83   BA2      GA2      P2       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -258,7 +267,7 @@ CGA2W  GA2      VSS      0.1p  $ wire load
 * MB1, P1 to LX2
 XMN86   LX2      GB1      P1       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2  $ 10 ohm at VGS 2 V with body effect
 XMN87   BB1      OFFD2    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP74   TB1      GB1      VST      TB1   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP74   TB1      GB1      VST      TB1   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refill limited to a few uA
 XMN88   GB1      OFFD2    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 pF of gate off in about 2 ns
 XMP75   GB1      XB1      TB1      TB1   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN89   BB1      GB1      P1       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -2,7 +2,7 @@
 * vibra_vddl.spice  logic rail regulator
 *==============================================================================
 
-.subckt vibra_vddl VST VDDL VBN VBP VSS
+.subckt vibra_vddl VST VDDL VBN VBP VSS VFB VOK
 
 *------------------------------------------------------------------------------
 * Reference
@@ -68,10 +68,10 @@ XMPSR7 VREF VBP MPSR7 VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 p
 * and the output capacitor sets the dominant pole at every load. The
 * other side returns its share of the tail to VDDL, so the tail is also
 * the minimum load that bounds the rise of VDDL when the hd cells leak
-* least.
+* least. VFB is the sense input of the pair, tied to VDDL at the pin.
 XMNT NTAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNIA NG VREF NTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNIB VDDL VDDL NTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNIB VDDL VFB NTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD NG NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Adaptive tail
@@ -121,6 +121,53 @@ XMPP_16 VDDL NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 XMPP_17 VDDL NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP_18 VDDL NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP_19 VDDL NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*------------------------------------------------------------------------------
+* Regulation good
+*------------------------------------------------------------------------------
+
+* The pair above runs unbalanced, because MNIA carries a twentieth of the
+* pass current and the boost adds four times that to the tail, so MNIB
+* carries more than three times MNIA at any load below the boost cap. At
+* light load VDDL sits 100 to 150 mV above VREF. A copy of the pair on
+* 2 nA with a 1:3 mirror sets VOK while VDDL - VREF exceeds nVt ln(3),
+* about 40 mV. While the reference lacks headroom VDDL can exceed VREF by
+* no more than VST - VREF, so VOK rises only once VREF is within a few mV
+* of its value. VOK may fall under the clocked load, so the interface
+* latches it into READY.
+XMNGT0 NGT VBN MNGT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGT1 MNGT1 VBN MNGT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGT2 MNGT2 VBN MNGT3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGT3 MNGT3 VBN MNGT4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGT4 MNGT4 VBN MNGT5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGT5 MNGT5 VBN MNGT6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGT6 MNGT6 VBN MNGT7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGT7 MNGT7 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGA NGD VDDL NGT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGB NGR VREF NGT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPGR NGR NGR VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPGO0 NGD NGR VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPGO1 NGD NGR VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPGO2 NGD NGR VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NGD falls only to about VDDL - VGS, so a pMOS against a 2 nA sink
+* brings it to full swing.
+XMPGS NGS NGD VST VST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGS0 NGS VBN MNGS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGS1 MNGS1 VBN MNGS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGS2 MNGS2 VBN MNGS3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGS3 MNGS3 VBN MNGS4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGS4 MNGS4 VBN MNGS5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGS5 MNGS5 VBN MNGS6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGS6 MNGS6 VBN MNGS7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNGS7 MNGS7 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NGS moves on 2 nA, so both inverters are long to bound their crowbar
+* current while it crosses.
+XMPGI1 NGB NGS VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNGI1 NGB NGS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPGI2 VOK NGB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNGI2 VOK NGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * decoupling, 80 pF
 XCL VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
