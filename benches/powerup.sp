@@ -9,7 +9,7 @@ vibra-invert power-up bench
 .param vdd=2.2 tramp=1e-6
 .param tau_store=11u
 .csparam t_ramp={tramp}
-.csparam t_store={tau_store}
+.csparam t_source={tau_store}
 .include $ROOT/cells/vibra_core.spice
 .include $ROOT/build/gl/vibra_logic.spice
 .include $ROOT/benches/lib/board.spice
@@ -37,7 +37,7 @@ vmeter vpin vst 0
 *------------------------------------------------------------------------------
 
 .options klu method=gear maxord=2
-.tran 0.1u {tramp + 1m} 0 10u
+.tran 0.1u {tramp + 1m} 0 1u
 .save v(vst) i(vmeter) v(xdut.ready) v(xdut.vddl) v(lx2) v(xboard.lx_mid)
 
 .control
@@ -45,6 +45,8 @@ set num_threads=1
 
 * XSPICE devices cut trtol to 1 unless told otherwise. With trtol at 7 and
 * gear integration the slow ramp takes a thirteenth of the time points.
+* The step is held to 1 us, because over 10 us steps the idle kit-cell
+* flops changed state with no clock edge and started empty conversions.
 set xtrtol=7
 run
 
@@ -68,13 +70,13 @@ meas tran ready_before max v(xdut.ready) from=0 to=$&t_before
 meas tran ready_after min v(xdut.ready) from=$&t_after to=$&t_end
 
 * Supply windows
-* The peak current is bounded from one time constant of 0.5 ohm and 22 uF
-* after the ramp up to 1 us before READY's edge, and again from 10 us after
-* it to the end, which on the slow ramp covers the climb with the switches
-* released. READY's edge itself charges the gates that it releases and takes
-* the sequencer out of reset, so across it the charge is bounded instead.
+* The peak current is taken from one time constant of 0.5 ohm and 22 uF after the
+* ramp up to 1 us before READY's edge, and again from 10 us after it to the
+* end, which on the slow ramp covers the climb with the switches released.
+* READY's edge itself charges the gates that it releases and takes the
+* sequencer out of reset, so across it the charge is printed instead.
 if ready_before < 1.0 and ready_after > 1.0 and t_after < t_end
-  let t_open = t_ramp + t_store
+  let t_open = t_ramp + t_source
   meas tran peak_after max i_core from=$&t_after to=$&t_end
   let core_max = peak_after
   if t_open < t_before

@@ -10,7 +10,7 @@ vibra-invert logic rail bench
 * TAIL. INV_LEN is strapped to 8 and ZVS and ZCS come early, because each
 * microsecond of clock costs about 28 time points over 2,500 MOS.
 .param vdd=2.7
-.param tpeak=0.4m tstop=0.5m
+.param tpeak=0.7m tstop=0.8m
 .csparam t_peak={tpeak}
 .csparam t_stop={tstop}
 .include $ROOT/build/gl/vibra_logic.spice
@@ -133,13 +133,15 @@ rpol pol vst 10k
 *------------------------------------------------------------------------------
 
 .options klu method=gear maxord=2
-.tran 0.1u {tstop} 0 10u
+.tran 0.1u {tstop} 0 1u
 .save v(vddl) v(vst) v(ready) v(busy) v(clkreq) i(vload)
 
 .control
 set num_threads=1
 
-* XSPICE devices cut trtol to 1 unless told otherwise.
+* XSPICE devices cut trtol to 1 unless told otherwise. The step is held to
+* 1 us, because over 10 us steps a kit-cell flop of the idle sequencer was
+* left between its states and drew 4 uA from the rail.
 set xtrtol=7
 run
 
@@ -149,7 +151,8 @@ let t_check = t_peak - 1u
 meas tran ready_at_peak find v(ready) at=$&t_check
 meas tran t_busy when v(busy)=1.0 rise=1
 meas tran t_idle when v(busy)=1.0 fall=1
-meas tran vst_end find v(vst) at=$&t_stop
+let t_last = t_stop - 1u
+meas tran vst_end find v(vst) at=$&t_last
 
 * Range from 50 us before the peak, idle and clocked load
 let t_open = t_peak - 50u

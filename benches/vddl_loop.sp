@@ -37,11 +37,11 @@ iinj 0 vddl dc 0 ac 0
 *------------------------------------------------------------------------------
 
 * The sequencer, interface and switch shifters as their capacitance and a
-* constant current. At rest they draw 11 to 18 nA, and over a conversion
-* 0.50 to 1.03 uA on average (vddl bench, schematic, ss_cold at 2.2 V to
-* ff_hot at 3.6 V), which the clocked load rounds up to 1.2 uA. Their small-signal capacitance is 1.19 pF at tt and
-* 1.23 pF at ff_hot (AC of the cells at rest, schematic). A current sink
-* adds no damping of its own.
+* constant current. At rest they draw 11 to 18 nA, which the idle load
+* rounds down, and over a conversion up to about 1 uA on average (vddl
+* bench, schematic), which the clocked load rounds up. Their small-signal
+* capacitance is 1.19 pF at tt and 1.23 pF at ff_hot (AC of the cells at
+* rest, schematic). A current sink adds no damping of its own.
 cwire vddl 0 0.3p
 ccells vddl 0 {ccells}
 iload vddl 0 dc {iidle}

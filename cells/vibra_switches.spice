@@ -142,12 +142,12 @@ XMN38   GSP      SP1      VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5
 
 * bootstrapped gate of the S nMOS, referred to VR
 * The boost capacitor's top plate TS is refilled from VST through MP37
-* alone, which is long so that the refill never draws more than a few uA.
+* alone, which is long so that the refill draws about 5 uA at most.
 * A fast ramp leaves TS below VST, because BS is pulled to VSS only once
 * SREQB exists and TS falls with it, and a wide MP37 refilled those 18 pF
-* after the ramp at 1.4 mA. The refill now takes a few us, and S closes
-* once per conversion, milliseconds apart. The 6 pF boosts of the direct
-* switches are refilled the same way.
+* after the ramp at 1.4 mA. The refill now takes about 10 us after a 1 us
+* ramp to 3.6 V, and S closes once per conversion, milliseconds apart.
+* The 6 pF boosts of the direct switches are refilled the same way.
 XMN39   BS       SREQB    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP37   TS       GSN      VST      TS    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refill limited to a few uA
 XMN40   GSN      SREQB    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.5 pF of gate off in a few ns

@@ -131,10 +131,11 @@ XMPP_19 VDDL NG VST VST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * carries more than three times MNIA at any load below the boost cap. At
 * light load VDDL sits 100 to 150 mV above VREF. A copy of the pair on
 * 2 nA with a 1:3 mirror sets VOK while VDDL - VREF exceeds nVt ln(3),
-* about 40 mV. While the reference lacks headroom VDDL can exceed VREF by
-* no more than VST - VREF, so VOK rises only once VREF is within a few mV
-* of its value. VOK may fall under the clocked load, so the interface
-* latches it into READY.
+* about 40 mV. VOK says that the loop regulates, not that VREF has
+* settled: on a power-up to 3.6 V at tt it rose with VDDL at 1.36 V,
+* while VREF still climbed on its 2 nA. The delay after it in the
+* interface covers the rest of that climb. VOK may fall under the clocked
+* load, so the interface latches it into READY.
 XMNGT0 NGT VBN MNGT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNGT1 MNGT1 VBN MNGT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNGT2 MNGT2 VBN MNGT3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -88,19 +88,27 @@ vibra_switches
   switch off), whatever the enables say.
 
 vibra_vddl
-  ``VST VDDL VBN VBP VSS``. The logic rail, 1.45 to 1.8 V at every corner
-  from VST = 2.2 V.
+  ``VST VDDL VBN VBP VSS VFB VOK``. The logic rail, 1.45 to 1.8 V at every
+  corner from VST = 2.2 V. VFB is the sense input of the error amplifier
+  and is tied to VDDL in the core. VOK (VST level) is high while VDDL is
+  about 40 mV or more above the regulator's reference, which the regulator
+  holds at every load below the boost cap. VOK does not wait for the
+  reference to settle.
 
 vibra_iface
-  ``VST VDDL VSS VBN BIAS_OK READY RSTN_L PEAK OV POL ZVS ZCS CLK RCI_EN
+  ``VST VDDL VSS VBN BIAS_OK VOK READY RSTN_L PEAK OV POL ZVS ZCS CLK RCI_EN
   INV_LEN0 ... INV_LEN6 PEAK_L OV_L POL_L ZVS_L ZCS_L CLK_L RCI_L INV_L0 ...
   INV_L6 CLKREQ_L BUSY_L RESET_L BOOST_L ARM_L CLKREQ BUSY PD_RESET BOOST
   ZCS_ARM``. Down shifters from VST to VDDL level (the ``_L`` outputs), up
   shifters from VDDL to VST level, and READY (VST level) with RSTN_L (VDDL
-  level). READY rises a delay after BIAS_OK is high and VDDL is good. While
+  level). READY rises a delay after BIAS_OK and VOK are both high, and then
+  holds until BIAS_OK falls, whatever VOK does. The delay (2 nA into
+  0.2 pF up to a Schmitt trigger) also covers the settling of the
+  regulator's reference, so VDDL is inside its range as READY rises. While
   READY is low, PD_RESET is high and BOOST and ZCS_ARM are low. Every up
-  shifter, here and in vibra_switches, is held in its low state with its
-  inputs open until READY rises.
+  shifter, here and in vibra_switches, is held with its inputs open until
+  READY rises, in the state that the sequencer's reset gives its signal
+  (EN_X1 and EN_X2 high, every other enable low).
 
 4 Switches
 ==========
