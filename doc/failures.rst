@@ -234,7 +234,33 @@ Late recharge of the S boost capacitor (open)
   went from
   1646 uA (first cut) to 62 to 84 uA (reset-dominant up shifters, long
   slow stages) to 17.8 uA at tt with these spikes left at the two corners
-  (switch shifter holds, window before READY's edge). The row stays open.
+  (switch shifter holds, window before READY's edge). The refill pMOS of S
+  and of the four direct switches are now long (w = 0.42 um, l = 8 um), and
+  before READY the 1 us ramps draw 12 to 25 uA at every corner. The row
+  stays open, for this and for the conversion after READY below.
+
+Conversion started by the gate-level sequencer after READY (open)
+  Once the power-up bench ran to the end of the ramp plus 1 ms, the
+  gate-level sequencer raised CLKREQ and BUSY about 0.18 ms after READY at
+  ff_hot, 3.6 V, with PEAK and OV low, and closed MPA before S. The coil then
+  took 3.2 mA and the storage up to 135 mA. With 10 us steps the same
+  kit-cell flops had left their states with no clock edge, and the step is
+  now held to 1 us in the power-up and vddl benches, but the event remains.
+  The RTL view never showed it in any harvest run. The cause is not found.
+
+Ready before the logic rail was in range
+  READY followed a VDDL-good detector that tripped near 1.3 V at tt, below
+  the rail's 1.45 V floor. READY now follows VOK, a copy of the regulator's
+  pair that reports once VDDL exceeds its reference by about 40 mV, latched
+  into READY and followed by the 2 nA delay. VOK itself can rise before the
+  reference has settled (VDDL 1.36 V at tt, 3.6 V), so the delay covers the
+  rest, and the rows powerup_ready_vddl_min and _max judge VDDL as READY
+  rises (1.57 to 1.73 V on the 1 us ramps).
+
+VDDL bench ending before READY
+  At ss, 0 C and 3.6 V READY rose at 441 us, after the vddl bench's 400 us
+  conversion, so no conversion was clocked. The conversion now comes at
+  0.7 ms.
 
 Power-up window opened by the ramp itself
   The first window edge was READY's first rise through 0.1 V, which came
