@@ -37,7 +37,7 @@ RRS    RSRC   RESET  1k
 
 XBIAS  VST    0      VBN    VBP    0      IBOOST BIAS_OK vibra_bias
 XNVC   P1     P2     VR     VHI    VST    0      VBN    OV     POL    vibra_nvc
-XBULK  VST    VR     0      VHI    VWS    0      vibra_bulksel
+XBULK  VST    VR     0      VHI    VWS    0      VBN    vibra_bulksel
 XPD    VR     VHI    VST    0      VBN    VBP    RESET  PEAK   vibra_peakdet
 
 * next stage, down shifter input

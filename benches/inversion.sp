@@ -39,7 +39,7 @@ CCOIL LX1 LX2 30p
 *------------------------------------------------------------------------------
 
 XNVC  P1 P2 VR VHI VST 0 VBN OV POL vibra_nvc
-XBULK VST VR LX1 VHI VWS 0 vibra_bulksel
+XBULK VST VR LX1 VHI VWS 0 VBN vibra_bulksel
 XBIAS VST 0 VBN VBP BOOST IBOOST BIAS_OK vibra_bias
 XSW   P1 P2 VR LX1 LX2 VST VHI VWS VDDL 0 READY
 +     EN_S EN_X1 EN_X2 EN_PA EN_D1 EN_D2 vibra_switches

@@ -34,7 +34,7 @@ RPL    P1     P2     20meg
 *------------------------------------------------------------------------------
 
 XNVC   P1     P2     VR     VHI    VST    0      VBN    OV     POL    vibra_nvc
-XBULK  VST    VR     0      VHI    VWS    0      vibra_bulksel
+XBULK  VST    VR     0      VHI    VWS    0      VBN    vibra_bulksel
 XPD    VR     VHI    VST    0      VBN    VBP    RESET  PEAK   vibra_peakdet
 VRS    RSSRC  0      0
 RRS    RSSRC  RESET  1k

@@ -24,7 +24,7 @@ XBIAS  VST    0      VBN    VBP    0      IBOOST BIAS_OK vibra_bias
 VHW    VRIN   0      dc 0 sin({vp0} {vp0} 60 0 0 -90)
 RVR    VRIN   VR     4
 RLX    LX1    0      10
-XBULK  VST    VR     LX1    VHI    VWS    0      vibra_bulksel
+XBULK  VST    VR     LX1    VHI    VWS    0      VBN    vibra_bulksel
 
 *------------------------------------------------------------------------------
 * Reset through the interface driver

@@ -37,7 +37,7 @@ VRSRC  VRIN   0      pwl(0 {vpeak} {tconv} {vpeak} {text} {vres} {tinv} {vres}
 +                        {trel+10*trise/12} {vinv+dv*0.93301} {trel+11*trise/12} {vinv+dv*0.98296} {trel+12*trise/12} {vinv+dv*1.00000}
 +                        {tfall} {vinv+dv} {tstop} {vinv+dv-slope*(tstop-tfall)})
 RVR    VRIN   VR     4
-XBULK  VST    VR     0      VHI    VWS    0      vibra_bulksel
+XBULK  VST    VR     0      VHI    VWS    0      VBN    vibra_bulksel
 
 *------------------------------------------------------------------------------
 * Reset through the interface driver

@@ -1,12 +1,27 @@
 vibra-invert VHI selector bench
 *==============================================================================
-* vhi.sp  VHI against max(VST, VR), slow and fast crossings
+* vhi.sp  VHI against max(VST, VR), crossings and a dwell at VST
 *==============================================================================
 
 .param vdd=2.7
 .param vlow={vdd-0.6} vhigh={vdd+0.6} vpeak={vdd+1.0}
-.param tup=0.3m tdown=2.3m tfast=4.3m
-.param text=4.4m tquarter=34u ttransfer=15u tstop=4.6m
+.param tup=0.3m tdown=2.3m
+.param tquarter=34u ttransfer=15u
+
+* The slow rise parks VR at VST - vdwell, creeps up to VST + vdwell, parks,
+* creeps back and parks again, each for tdwell. While it creeps the piezo
+* still drives about 1.4 uA into VR, as it does near a peak just above VST. A
+* selector without a clean decision chatters there. The cases after it start
+* tins later.
+.param vdwell=3m tdwell=0.2m
+.param slope={vhigh/(tdown-tup)}
+.param tdw1={tup+(vdd-vdwell)/slope} tdw2={tdw1+tdwell}
+.param tdw3={tdw2+tdwell} tdw4={tdw3+tdwell}
+.param tdw5={tdw4+tdwell} tdw6={tdw5+tdwell}
+.param tins={tdw6-tdw1}
+.param tfast={4.3m+tins} text={4.4m+tins} tstop={4.6m+tins}
+.csparam tup={tup} tdw1={tdw1} tdw6={tdw6}
+.csparam tfast={tfast} text={text} tstop={tstop}
 
 *------------------------------------------------------------------------------
 * Storage and logic rail
@@ -30,9 +45,13 @@ RBST   BSRC   BOOST  1k
 * Piezo
 *------------------------------------------------------------------------------
 
-* Slow rise and fall through VST at the slope of a 60 Hz half-wave, then a
-* fast rise to the peak that the extraction below empties.
-VPZ    PN     P2     pwl(0 0 {tup} 0 {tdown} {vhigh} {tfast} {vlow}
+* Slow rise and fall through VST at the slope of a 60 Hz half-wave, with the
+* dwell on the rise, then a fast rise to the peak that the extraction below
+* empties.
+VPZ    PN     P2     pwl(0 0 {tup} 0 {tdw1} {vdd-vdwell} {tdw2} {vdd-vdwell}
++                        {tdw3} {vdd+vdwell} {tdw4} {vdd+vdwell}
++                        {tdw5} {vdd-vdwell} {tdw6} {vdd-vdwell}
++                        {tdown+tins} {vhigh} {tfast} {vlow}
 +                        {tfast+20u} {vpeak})
 CPZ    PN     PC     47n
 RPZ    PC     P1     10
@@ -45,7 +64,7 @@ RPL    P1     P2     20meg
 * current sense at the selector's storage pin and at its VHI output
 VSENS  VST    VSTS   0
 VHO    VHIS   VHI    0
-XBULK  VSTS   VR     LX1    VHIS   VWS    0      vibra_bulksel
+XBULK  VSTS   VR     LX1    VHIS   VWS    0      VBN    vibra_bulksel
 
 XNVC   P1     P2     VR     VHI    VST    0      VBN    OV     POL    vibra_nvc
 XPD    VR     VHI    VST    0      VBN    VBP    RESET  PEAK   vibra_peakdet
@@ -112,18 +131,27 @@ let above = v(VR) - v(VST)
 let margin = v(VHI) - v(VST) - (above + abs(above)) / 2
 let own = i(VSENS) - i(VHO)
 
-* The windows follow tup, tfast, text and tstop above. An untouched
-* sentinel means that the measure failed.
+* An untouched sentinel means that the measure failed.
 let m_slow = 99
 let m_rise = 99
 let m_fall = 99
+let m_dwell = 99
 let i_own = 99
 let i_act = 99
-meas tran m_slow min margin from=0.3m to=4.3m
-meas tran m_rise min margin from=4.3m to=4.4m
-meas tran m_fall min margin from=4.4m to=4.6m
-meas tran i_own avg own from=0.25m to=0.3m
-meas tran i_act avg own from=0.3m to=4.3m
+let i_dwell = 99
+let t_rest = tup - 50u
+meas tran m_slow min margin from=$&tup to=$&tfast
+meas tran m_rise min margin from=$&tfast to=$&text
+meas tran m_fall min margin from=$&text to=$&tstop
+meas tran m_dwell min margin from=$&tdw1 to=$&tdw6
+meas tran i_own avg own from=$&t_rest to=$&tup
+meas tran i_act avg own from=$&tup to=$&tfast
+meas tran i_dwell avg own from=$&tdw1 to=$&tdw6
+
+* Time points in the dwell. A settled selector needs about one per largest
+* step (some 500), one that chatters needs thousands.
+let in_dwell = (time ge tdw1) * (time le tdw6)
+let dwell_points = mean(in_dwell) * length(in_dwell)
 
 if m_slow < 90 and m_rise < 90 and m_fall < 90
   let vhi_margin_slow_mv = 1000 * m_slow
@@ -140,6 +168,13 @@ if m_slow < 90 and m_rise < 90 and m_fall < 90
   echo "vhi_margin_rise_mv = $&vhi_margin_rise_mv"
   echo "vhi_margin_fall_mv = $&vhi_margin_fall_mv"
   echo "vhi_margin_mv = $&vhi_margin_mv"
+end
+if m_dwell < 90 and i_dwell < 90
+  let vhi_margin_dwell_mv = 1000 * m_dwell
+  let i_sel_dwell_na = 1e9 * i_dwell
+  echo "vhi_margin_dwell_mv = $&vhi_margin_dwell_mv"
+  echo "i_sel_dwell_na = $&i_sel_dwell_na"
+  echo "vhi_dwell_points = $&dwell_points"
 end
 if i_own < 90 and i_act < 90
   let i_sel_idle_na = 1e9 * i_own

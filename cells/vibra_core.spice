@@ -11,7 +11,7 @@
 
 xbias    VST VSS VBN VBP BOOST IBOOST BIAS_OK vibra_bias
 xvddl    VST VDDL VBN VBP VSS vibra_vddl
-xbulksel VST VR LX1 VHI VWS VSS vibra_bulksel
+xbulksel VST VR LX1 VHI VWS VSS VBN vibra_bulksel
 
 *------------------------------------------------------------------------------
 * Rectifier and detection

@@ -60,8 +60,11 @@ vibra_nvc
   V(P1) > V(P2).
 
 vibra_bulksel
-  ``VST VR LX1 VHI VWS VSS``. VHI follows max(VST, VR) and never LX1. VWS is
-  the well of S and follows max(VR, LX1).
+  ``VST VR LX1 VHI VWS VSS VBN``. VHI follows max(VST, VR) and never LX1. A
+  comparator with hysteresis of a few mV around VST selects the rail, and the
+  two selected switches never conduct together. Its bias (one VBN unit from
+  VST, four from VR while VR is selected) flows only while VR is above about
+  two nMOS thresholds. VWS is the well of S and follows max(VR, LX1).
 
 vibra_peakdet
   ``VR VHI VST VSS VBN VBP RESET PEAK``. Supplied from VHI. RESET (VST level)
