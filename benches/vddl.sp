@@ -30,7 +30,7 @@ cstore vst 0 22u
 
 xbias vst 0 vbn vbp boost iboost bias_ok vibra_bias
 xvddl vst vddl_reg vbn vbp 0 vddl_reg vok vibra_vddl
-xbulksel vst vr lx1 vhi vws 0 vibra_bulksel
+xbulksel vst vr lx1 vhi vws 0 vbn vibra_bulksel
 
 * 0 V meter of the load current
 vload vddl_reg vddl 0

@@ -284,6 +284,36 @@ that no row names. The findings and their covers are listed below.
        so one that was not inverted is negative
      - row inverted_residual; measurement tests of a same-sign residual on a
        P1 and on a P2 half-wave
+   * - F6
+     - READY followed a VDDL-good detector that tripped near 1.3 V at tt,
+       below the rail's 1.45 V floor, and the power-up bench stopped at
+       READY, so on a 10 ms ramp nothing was judged from VST 1.3 to 2.2 V
+     - high
+     - READY follows VOK, a copy of the regulator's pair that reports once
+       VDDL exceeds its reference by about 40 mV, latched and delayed; the
+       power-up bench runs to the end of the ramp plus 1 ms on both ramps
+     - powerup bench, rows powerup_ready_vddl_min and _max (1.57 to 1.73 V
+       on 1 us ramps), powerup_coil_current and powerup_supply_current over
+       the whole run (both pending: the gate-level sequencer starts a
+       conversion after READY with no input)
+   * - F7
+     - the supply window opened 10 us after the ramp, past the crowbar and
+       recharge currents of the first cut
+     - medium
+     - the window opens one time constant of the storage model (0.5 ohm,
+       22 uF) after the ramp; the boost refill pMOS are long, which took
+       the current before READY from 1.4 mA to 25 uA or less
+     - row powerup_supply_current (pending, see F6)
+   * - F8
+     - the vddl bench loaded the rail with eight flip-flops and a buffer, and
+       the loop had no phase-margin bench
+     - medium
+     - the vddl bench loads the rail with the gate-level sequencer, the
+       interface and the switch shifters clocked through one conversion;
+       the vddl_loop bench breaks the loop at the sense pin VFB
+     - rows vddl_range_min and _max with 5-sample mismatch rows (the minimum
+       is pending: 1.405 V at ff_hot 2.2 V), vddl_phase_margin (84.4 degrees
+       least over corners and both loads)
    * - F9
      - every conversion started after the peak counted as an extraction, so
        three empty conversions met low_amplitude_extractions
