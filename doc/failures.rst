@@ -82,7 +82,9 @@ VHI dead zone
   max(VST, VR) while VR is near VST. The peak detector on VHI was starved and
   fired at 68 % of the maximum (ss_cold, 1.2 V) and 82 % (tt, 1.6 V). The
   detector now selects its own supply, max(VHI, VR), with a biased
-  common-gate comparator. VHI itself still sags, which is listed as open.
+  common-gate comparator. VHI itself sagged until the biased selector of
+  the next section came in, and now holds max(VST, VR) within 14 to 20 mV on
+  slow crossings (vhi bench, schematic).
 
 Hold charger running backwards
   With its source at VR, the hold charger conducted from the hold back into
@@ -175,12 +177,20 @@ Filter charge holding up VR
   again, and the hold-off lets it refill from VR before the hold is preset.
 
 Harvest run stalled by the biased VHI selector
-  With the biased VHI selector, the harvest run at ff_hot, 2.0 V with RCI on
-  had not finished after 90 minutes in a clean-clone run, where the same
-  deck with the first-cut selector reached 54 ms in 8 minutes. The cause
-  was not found (a slow oscillation of the selector's comparator around
-  VR = VST is suspected). The first-cut selector is back, and the VHI rows
-  stand open.
+  With the first biased selector, the harvest run at ff_hot, 2.0 V with RCI
+  on and VST = 3.6 V reached 13.1 ms and then took steps of about 7 ns. The
+  comparator had no hysteresis, and its two selected switches conducted
+  together while it changed state. Once VR passed VST, VR was tied to VST
+  and the piezo current ran into storage, which held VR 2 to 3 mV above VST
+  and the comparator in its linear range. The VHI-level shifter, sitting at
+  its trip point, then oscillated at about 5 MHz against the sag of its own
+  supply. At VST = 3.6 V the piezo peaks just above VST, so the tie lasted
+  for milliseconds. The selector now has about 4 mV of hysteresis switched
+  by its own decision, a Schmitt stage and break-before-make gates, and the
+  vhi bench parks VR at VST plus and minus 3 mV. Its bias costs 0.45 % of
+  the power at 1.0 V with RCI on and 0.28 points of efficiency at 2.0 V
+  (harvest, tt, schematic). The detector's own max(VHI, VR) selector may no
+  longer be needed, but it stays, because the detector is drawn.
 
 Metastable polarity latch
   The NAND latch that first formed POL settled metastable at the operating
