@@ -254,11 +254,13 @@ that no row names. The findings and their covers are listed below.
        2.0 V; 0.48 V below VST at tt, 2.2 V, 1.0 V
      - medium
      - a common-gate comparator, its reference enabled by VR, drives two
-       selector switches (the gate of the VST side at VHI level); the
-       cross-coupled pair stays for start-up
-     - vhi bench, rows vhi_margin_slow, vhi_margin, vhi_selector_idle; the
-       selector stalled the ff_hot harvest run at 2.0 V with RCI on, so the
-       first cut is back and both margin rows are open
+       selector switches through a Schmitt stage and break-before-make
+       gates, with about 4 mV of hysteresis switched by its own decision;
+       the cross-coupled pair stays for start-up. A first version without
+       hysteresis tied VR to VST and stalled the ff_hot harvest run
+     - vhi bench with a dwell of VR at VST plus and minus 3 mV, rows
+       vhi_margin_slow (-20.3 mV least), vhi_margin (-108.7 mV least) and
+       vhi_selector_idle; harvest at ff_hot, 2.0 V, RCI on
    * - F3
      - the tail after the early ZCS trip runs through MPA's body diode for
        about 2.4 us a conversion, and ngspice credits it all to storage

@@ -82,8 +82,8 @@ VHI dead zone
   max(VST, VR) while VR is near VST. The peak detector on VHI was starved and
   fired at 68 % of the maximum (ss_cold, 1.2 V) and 82 % (tt, 1.6 V). The
   detector now selects its own supply, max(VHI, VR), with a biased
-  common-gate comparator. VHI itself sagged until the biased selector of
-  the next section came in, and now holds max(VST, VR) within 14 to 20 mV on
+  common-gate comparator. VHI itself sagged until the biased selector came
+  in, and it now holds max(VST, VR) within 14 to 20 mV on
   slow crossings (vhi bench, schematic).
 
 Hold charger running backwards
