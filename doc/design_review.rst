@@ -362,3 +362,96 @@ that no row names. The findings and their covers are listed below.
        at 100 V/s in the release bench, because the comparator's delay at
        small overdrive dominates
      - rows detection, detection_corners, detection_block (extracted)
+
+5 Review of the second changed plan
+===================================
+
+The plan changed again with the repairs of section 4: the detector arms on
+a relative step after an analog hold-off, VHI comes from a biased selector,
+READY follows a regulation-good signal of the logic rail, the ZCS threshold
+moves down, the OV knee is re-centred and the harvest deck runs with bypass.
+A reviewer with only the specification, the plan and a list of these
+changes worked the cases below through them, by hand calculation, a small
+behavioural model of the arming and small decks of the kit's devices. No
+block netlist was given to the reviewer. The table gives the findings with
+the fix taken and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - a piezo already swinging steadily when READY rises: the hold is
+       preset near the top of the swing, a peak hold never rises 0.45 V
+       above that again, and nothing releases the detector, so no
+       extraction ever comes; in a transistor run at tt the detector
+       released at 22 ms on a 2.0 V swing stayed silent for 38 ms
+     - high
+     - until it is armed, a 2 nA sink pulls the hold down while the input
+       is below it and RISE is held at VSS, so the step counts from the
+       last valley
+     - warmstart bench, rows warm_start (release at the peak and after it,
+       1.6 and 2.0 V, every corner) and warm_start_low (0.8 and 1.2 V, tt);
+       both pending: two maxima pass at ss_cold 1.6 V, and at 0.8 V the
+       rectifier barely conducts on a symmetric swing, so no PEAK comes
+       until a start conversion is built
+   * - R2
+     - RISE floats on 1 pF and its reset switch leaks 4 to 140 pA at
+       ff 70 C, so an amplitude that grows over hundreds of milliseconds
+       never arms
+     - high
+     - the valley reference of R1 limits the time RISE must hold to one
+       rise of a half-wave
+     - warmstart bench; a slow amplitude ramp was not run
+   * - R3
+     - a vibrating piezo powers VHI through the start-up pair before VST
+       and VDDL exist, so the switch drivers sit on undefined inputs and S
+       could empty the piezo into the coil (about 4.3 mA at 2.0 V)
+     - high
+     - not built: the power-up bench still starts with the piezo at rest
+     - listed (powerup-vibrating-piezo)
+   * - R4
+     - the OV knee reaches 4.72 V at a corner with 91 mV sigma from 8
+       samples, so 3 sigma sits at 4.99 V against the 5.0 V ceiling
+     - medium
+     - not changed: every harvest ceiling row is met (4.16 V at tt, 2.0 V,
+       RCI on)
+     - piezo ceiling rows; listed (ov-knee-spread)
+   * - R5
+     - the coil energy left at the ZCS trip runs through the MPA body
+       diode, whose vertical PNP sends most of it to the substrate in
+       silicon, while ngspice credits it to storage
+     - medium
+     - the ZCS threshold is lowered (section 4, F3); the loss table counts
+       the tail as lost
+     - zcs_turnoff bench, rows zcs_tail_energy and its mismatch row
+   * - R6
+     - VOK can rise while the reference is still climbing, so READY rests
+       on its delay alone
+     - medium
+     - the power-up bench judges VDDL as READY rises
+     - rows powerup_ready_vddl_min and _max (1.57 to 1.73 V on the 1 us
+       ramps)
+   * - R7
+     - a plain inverter on the hold-off timer would draw up to 21 nJ a
+       conversion at ff 3.6 V while the timer crosses on 4 nA
+     - low
+     - none needed: the inverter on TIMER is w = 0.42 um, l = 8 um
+     - not measured per conversion
+   * - R8
+     - 22 harvest runs at 5 to 7 CPU minutes leave little of the 30-minute
+       CI budget for the new benches
+     - low
+     - the whole CI is timed on a clean clone
+     - CI wall time in the README
+
+The reviewer found no fault in the hold-off length (165 to 270 us against a
+31 us filter), the detection point at 0.8 V with RCI off, false trips at
+rest, the STEP fall against SETTLE, the conversion timing, the VHI reservoir
+dip, the boost refill after a fast ramp, the idle budget (about 115 nA) and
+the harvest tolerance setting.
