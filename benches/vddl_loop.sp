@@ -92,9 +92,11 @@ meas ac dc_db_clocked find t_db at=0.1
 meas ac f_clocked when t_db=0 fall=1
 meas ac ph_clocked find t_deg at=f_clocked
 
-* A margin is read only where the loop has gain at DC and the rail
-* regulates inside its range. Each load's figures sit in the plot of its
-* own run.
+* A margin is read only where the loop has gain at DC, the rail regulates
+* inside its range and the margin lies between 0 and 180 degrees. The
+* phase is unwrapped, so a loop whose phase climbs through a right-half-
+* plane pole would otherwise print more than 180 degrees and pass. Each
+* load's figures sit in the plot of its own run.
 let pm_idle_deg = 180 + ac2.ph_idle
 let pm_clocked_deg = 180 + ph_clocked
 let fc_idle_khz = ac2.f_idle / 1e3
@@ -103,7 +105,8 @@ let vddl_idle_v = op1.vddl_idle
 let ok_idle = ac2.dc_db_idle gt 0 and vddl_idle_v gt 1.45 and vddl_idle_v lt 1.8
 let vddl_clocked_v = op2.vddl_clocked
 let ok_clocked = dc_db_clocked gt 0 and vddl_clocked_v gt 1.45 and vddl_clocked_v lt 1.8
-if ok_idle and ok_clocked
+let in_range = pm_idle_deg gt 0 and pm_idle_deg lt 180 and pm_clocked_deg gt 0 and pm_clocked_deg lt 180
+if ok_idle and ok_clocked and in_range
   let pm_deg = pm_idle_deg
   if pm_clocked_deg lt pm_deg
     let pm_deg = pm_clocked_deg

@@ -267,6 +267,28 @@ Ready before the logic rail was in range
   rest, and the rows powerup_ready_vddl_min and _max judge VDDL as READY
   rises (1.57 to 1.73 V on the 1 us ramps).
 
+VDDL sag under load bursts at ff_hot (open)
+  With VST at 2.2 V, VDDL fell to 1.405 V at ff_hot against 1.45 V once the
+  vddl bench carried the gate-level sequencer, the interface and the switch
+  shifters. The clocked load comes in bursts of 3 to 7 uA lasting a few us.
+  In a burst the tail boost sits at its cap, so the pass current stops
+  growing and the 80 pF decoupling carries the rest. Three attempts: the
+  4:1 boost into twelve cap units (section above) met 1.51 V under the old
+  eight-flop load only; a boost with 32 matched cap units and l = 1 pass
+  units cut the DC slope from about 100 to 10 mV per uA but gave 1.369 V,
+  because the bursts exceed that cap too; a 1:4 boost with a matched cap
+  put a right-half-plane pole in the loop (next note). The fix needs a
+  higher cap with its power-up inrush held down, or more decoupling.
+
+Right-half-plane pole with a matched boost cap
+  A 1:4 boost whose diode and copies sat on bias units in the same 1:4
+  ratio brought the boost loop gain near 1, VDDL rose with load, and at the
+  clocked load the loop's phase climbed about 190 degrees through
+  crossover. The vddl_loop bench printed 363.7 degrees for that load and
+  passed on the idle load's 89 degrees, because it added 180 to an
+  unwrapped phase. The bench now withholds the figure unless both margins
+  lie between 0 and 180 degrees.
+
 VDDL bench ending before READY
   At ss, 0 C and 3.6 V READY rose at 441 us, after the vddl bench's 400 us
   conversion, so no conversion was clocked. The conversion now comes at
