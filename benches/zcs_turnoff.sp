@@ -125,11 +125,14 @@ run
 * Positive current at turn-off is the designed early trip. The tail is the
 * energy that leaves the coil through the body diode of MPA (LX2 above VST)
 * until FREEWHEEL. MPA counts as open once its gate is within 1 V of VST.
+* The stored share is the part of the tail that the body diode delivers into
+* VST here; in silicon its vertical PNP sends much of it to the substrate.
 let vs = v(VST)
 let v_open = vs[length(vs) - 1] - 1.0
 let t_off = -1
 let i_off = 99
 let e_tail = 99
+let e_stored = 0
 meas tran t_off when v(xsw.GPA)=$&v_open rise=1 td=303u
 if t_off > 303e-6
   meas tran i_off find i(LCOIL) at=$&t_off
@@ -137,12 +140,18 @@ if t_off > 303e-6
   let p_tail = diode * i(LCOIL) * v(LX2)
   let t_end = t_off + 4e-6
   meas tran e_tail integ p_tail from=$&t_off to=$&t_end
+  let p_stored = diode * i(LCOIL) * v(VST)
+  meas tran e_stored integ p_stored from=$&t_off to=$&t_end
 end
 if t_off > 303e-6 and i_off < 90 and e_tail < 90
   let i_off_ma = 1000 * i_off
   let e_tail_nj = 1e9 * e_tail
   echo "i_off_ma = $&i_off_ma"
   echo "e_tail_nj = $&e_tail_nj"
+  if e_tail > 0
+    let tail_stored_pct = 100 * e_stored / e_tail
+    echo "tail_stored_pct = $&tail_stored_pct"
+  end
 end
 .endc
 .end
