@@ -265,11 +265,13 @@ that no row names. The findings and their covers are listed below.
      - the tail after the early ZCS trip runs through MPA's body diode for
        about 2.4 us a conversion, and ngspice credits it all to storage
      - medium
-     - measured: 1.06 to 1.99 mA is left when MPA opens, set by the ZCS
-       early threshold; a lower-offset pair and threshold are not built
+     - a cascoded 7:8 ZCS pair near weak inversion trips at about 5 mV
+       across MPA (0.70 mV sigma), which leaves 0.27 to 0.89 mA in the coil
+       and at most 3.9 nJ of tail; ngspice still credits 73 to 85 % of that
+       tail to storage, and the loss table counts it as lost
      - zcs_turnoff bench, rows zcs_turnoff_current and
        zcs_turnoff_current_mismatch (10 samples), zcs_tail_energy and its
-       mismatch row (both pending)
+       mismatch row
    * - F4
      - the inversion ratio was abs(v_end / v_start), so with the direct
        switches held open the bench printed 0.9999 and met its row

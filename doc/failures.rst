@@ -19,6 +19,19 @@ ZCS offset against delay
   down but made the comparator take 215 ns at 10 mV overdrive. The pair is now
   W=6 L=3 with three bias units (2.9 mV sigma, about 100 ns).
 
+ZCS early threshold leaving a body-diode tail
+  The W = 6, L = 3 pair tripped at 13.6 mV across MPA and left 1.46 mA in
+  the coil at tt and 1.99 mA at ff_hot, whose tail through the MPA body
+  diode reached 13.6 nJ against 7.5 nJ. A 9:10 pair of W = 5, L = 8 units
+  with a 4 mV threshold met every turn-off row, but one mismatch sample
+  tripped at 1.1 mV, because the pair ran in moderate inversion and its
+  threshold moved about 3.2 mV for each factor of e in the boost current.
+  The pair is now 7:8 units of W = 12, L = 4 near weak inversion behind a
+  cascode biased from a resistor under the reference diode. It trips at
+  5.2 to 5.8 mV over the corners (0.70 mV sigma), which leaves 0.27 to
+  0.89 mA and at most 3.9 nJ over the samples (zcs_turnoff bench,
+  schematic).
+
 Inversion deck with a grounded piezo
   The first inversion deck tied the piezo source to ground instead of across
   P1 and P2, so the residual never rang through the coil. The source now sits
