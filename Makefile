@@ -13,7 +13,7 @@ JOBS      ?= 8
 RTL       := rtl/vibra_sequencer.sv
 COSIM     := rtl/vibra_sequencer_cosim.sv
 
-.PHONY: all build rtl gl layout layout-plot test sim signoff crossings pending plots clean
+.PHONY: all build rtl gl layout layout-plot deps test sim signoff crossings pending plots clean
 
 all: build
 
@@ -59,17 +59,26 @@ layout-plot: build/layout/vibra_peakdet.gds
 # Tests and benches
 #------------------------------------------------------------------------------
 
-# The packages go into the same interpreter that runs the tests, so that a
-# new clone passes with nothing installed beforehand.
-test: build
+# The packages go into the same interpreter that runs the tests and the
+# measurement scripts, so that a new clone works with nothing installed
+# beforehand.
+deps:
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: build deps
 	$(PYTHON) -m pytest -q tests
 
-sim: build
+sim: build deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
-signoff: build
-	signoff run $(CONFIG) -j $(JOBS)
+# Every configuration, drawn detector first; the last line of each run is
+# its verdict.
+CONFIGS := signoff/peakdet.toml signoff/vibra.toml
+
+signoff: build deps
+	status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # The block benches at the crossings of the operating range, outside CI.
 # Two jobs leave the rest of the machine to other runs.

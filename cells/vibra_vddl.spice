@@ -170,8 +170,12 @@ XMNGI1 NGB NGS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.12
 XMPGI2 VOK NGB VST VST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNGI2 VOK NGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* decoupling, 80 pF
-XCL VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+* Decoupling, 160 pF
+* The clocked load comes in bursts of 3 to 7 uA for a few us, beyond the
+* tail boost's cap, so the capacitor carries them. 80 pF let VDDL sag to
+* 1.405 V at ff_hot and 2.2 V. The MIM sits over the block's devices.
+XCL1 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+XCL2 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 
 * wire load
 CW1 NG VSS 10f
