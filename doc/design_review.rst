@@ -313,11 +313,12 @@ that no row names. The findings and their covers are listed below.
        the loop had no phase-margin bench
      - medium
      - the vddl bench loads the rail with the gate-level sequencer, the
-       interface and the switch shifters clocked through one conversion;
-       the vddl_loop bench breaks the loop at the sense pin VFB
-     - rows vddl_range_min and _max with 5-sample mismatch rows (the minimum
-       is pending: 1.405 V at ff_hot 2.2 V), vddl_phase_margin (84.4 degrees
-       least over corners and both loads)
+       interface and the switch shifters clocked through one conversion,
+       which showed load bursts of 3 to 7 uA; the decoupling doubled to
+       160 pF; the vddl_loop bench breaks the loop at the sense pin VFB and
+       reads a margin only between 0 and 180 degrees
+     - rows vddl_range_min and _max with 5-sample mismatch rows at tt,
+       vddl_phase_margin
    * - F9
      - every conversion started after the peak counted as an extraction, so
        three empty conversions met low_amplitude_extractions
