@@ -25,10 +25,13 @@ RPZ    P1     PN1    10
 RPL    P1     P2     20meg
 
 *------------------------------------------------------------------------------
-* Reset pulse through the driver impedance
+* Reset through the driver impedance
 *------------------------------------------------------------------------------
 
-VRS    RSRC   0      pwl(0 0 1u {vdd} 20u {vdd} 21u 0)
+* High from the start, as PD_RESET is until READY, so the operating point
+* is taken with the detector emptied. Started low, the operating point could
+* settle with VR near 0.9 V and the piezo charged.
+VRS    RSRC   0      pwl(0 {vdd} 20u {vdd} 21u 0)
 RRS    RSRC   RESET  1k
 
 *------------------------------------------------------------------------------

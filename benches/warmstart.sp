@@ -32,9 +32,9 @@ RPL    P1     P2     20meg
 * Release through the driver impedance
 *------------------------------------------------------------------------------
 
-* The detector is held in reset until trel, a fraction phase of the third
+* The detector is held in reset from the start until trel, a fraction phase of the third
 * half-wave after its zero crossing, as it is until READY at power-up.
-VRS    RSRC   0      pwl(0 0 1u {vdd} {trel} {vdd} {trel+1u} 0)
+VRS    RSRC   0      pwl(0 {vdd} {trel} {vdd} {trel+1u} 0)
 RRS    RSRC   RESET  1k
 
 *------------------------------------------------------------------------------

@@ -399,10 +399,10 @@ the fix taken and the run that covers each.
        is below it and RISE is held at VSS, so the step counts from the
        last valley
      - warmstart bench, rows warm_start (release at the peak and after it,
-       1.6 and 2.0 V, every corner) and warm_start_low (0.8 and 1.2 V, tt);
-       both pending: two maxima pass at ss_cold 1.6 V, and at 0.8 V the
-       rectifier barely conducts on a symmetric swing, so no PEAK comes
-       until a start conversion is built
+       1.6 and 2.0 V, every corner: no maximum missed) and warm_start_low
+       (0.8 and 1.2 V, tt), which is pending: at 0.8 V the rectifier barely
+       conducts on a symmetric swing, so no PEAK comes until a start
+       conversion is built
    * - R2
      - RISE floats on 1 pF and its reset switch leaks 4 to 140 pA at
        ff 70 C, so an amplitude that grows over hundreds of milliseconds
