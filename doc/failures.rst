@@ -328,6 +328,16 @@ Detector silent on a swing that was already there
   rose 0.45 V above that again. The arming step is now counted from the last
   valley, as described in the next two notes.
 
+Operating point of the detect bench with the piezo charged
+  After the valley reference came in, the detect bench at ss_cold and five
+  of twenty samples at tt found an operating point with VR near 0.9 V and
+  0.8 V left across the piezo instead of across CP, so the half-wave reached
+  only 1.08 V and no PEAK came. The bench released RESET at t = 0, so the
+  operating point was taken with the detector armed and its valley sink
+  free. Silicon holds PD_RESET high until READY, and the detect, peakdet and
+  warmstart benches now start with RESET high. The operating point then
+  leaves the piezo empty (0.03 V) and VR at 0 V.
+
 Valley switch chattering with the comparator
   The first valley reference closed a switch from the hold to RS while the
   unarmed detector saw its input below the hold. The switch shorted the

@@ -40,68 +40,59 @@ charge the storage node. The core runs from its storage node (2.2 to 3.6 V,
 
 ## Results
 
-The table below gives the rows of the specification and the project's own
-rows as far as they are built. Every figure comes from the schematic (each
-analog block as transistors, the sequencer as RTL through d_cosim, or as kit
-cells in the idle and power-up benches), from run A in section "Runs" below.
-No block is drawn yet, so no figure comes from an extracted layout, and no
-figure comes from the model, which is not built yet. Rows that are not met
-stand in `signoff/pending` with their best figure.
+The table gives the rows of the specification and the project's own rows.
+Each figure is the worst over the corners (tt, ss_cold, ff_hot) and, where
+the row has samples, over its fixed-seed mismatch run. Every analog block is
+simulated from its schematic except the peak detector, which is drawn and
+simulated from its extracted netlist in every bench that holds it (view
+"extracted detector"). The sequencer runs as RTL through d_cosim, or as kit
+cells in the idle, power-up and vddl benches. No figure comes from the
+model, which is not built yet. Run D is a clean-clone `.ci/run` (section
+"Runs"); rows marked R were run again with `signoff sim` after the detector
+benches were changed to start with RESET high (commit after run D). Rows that
+are not met stand in `signoff/pending` with their reason.
 
-| row | limit | figure | bench, corners | source |
-|---|---|---|---|---|
-| idle current, 2.7 V, 27 C | at most 250 nA (160 stretch) | 99.3 nA | idle, tt | schematic, run A |
-| efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 75.3 % tt, 76.1 % ss_cold, 73.9 % ff_hot | harvest | schematic, run A |
-| efficiency over mismatch | 60 % | 74.9 to 77.2 % (5 samples) | harvest, tt | schematic, run A |
-| low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at tt, ss_cold, ff_hot (10.2 to 11.7 uW) | harvest | schematic, run A |
-| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 16.2 uW tt, 16.9 uW ss_cold, 14.8 uW ff_hot; samples 16.1, -0.29, 16.4, 3.5 and 16.3 uW (unmet) | harvest | schematic, run A |
-| piezo ceiling, 2.0 V, RCI off | at most 5.0 V | 3.97 V | harvest, all corners | schematic, run A |
-| piezo ceiling, 2.0 V, RCI on | at most 5.0 V | 4.36 V (ss_cold) | harvest, all corners | schematic, run A |
-| piezo ceiling, 1.0 V, RCI on, VST 2.2 V | at most 5.0 V | 3.10 V (ss_cold) | harvest, all corners | schematic, run A |
-| piezo ceiling, 0.8 V, RCI on | at most 5.0 V | 2.69 V | harvest, all corners | schematic, run A |
-| detection, 0.8 to 2.0 V | at least 92 % | 94.9 % least over corners, 93.8 % least over 20 samples | detect | schematic, run A |
-| bias start-up, 1 us to 10 ms ramps | at least 8 nA | 13.0 nA least (ss_cold) | startup, all corners | schematic, run A |
-| tracking loop phase margin | at least 45 degrees | 67.4 degrees least (ff_hot, 0.8 V) | track, all corners | schematic, run A |
-| sequencer bench | 0 failures | 0 of 134 checks | seq | RTL in Icarus, run A |
-| coil nodes, 2.0 V, RCI off and on (own rows) | at most 5.5 V | 3.92 V RCI off, 4.48 V RCI on | harvest, all corners | schematic, run A |
-| efficiency at 0.8 V, RCI off (own row) | at least 50 % | 58.9 % | harvest, tt | schematic, run A |
-| efficiency with INV_LEN = 0 (own row) | at least 60 % | 75.3 % | harvest, tt | schematic, run A |
-| inverted residual, 1.0 V, RCI on (own row) | at least 1.0 V | 1.02 V (ff_hot), 1.12 V (tt), 1.19 V (ss_cold) | harvest, all corners | schematic, run A |
-| inversion ratio k, 1.5 V residual, VST 2.2 V (own row) | at least 0.8 | 0.835 least (ff_hot) | inversion, all corners | schematic, run A |
-| VDDL under clocked load, VST 2.2 and 3.6 V (own rows) | 1.45 to 1.8 V | 1.513 to 1.745 V | vddl, all corners | schematic, run A |
-| coil current before READY (own row) | at most 0.1 mA | 0.32 uA | powerup, all corners | schematic, run A |
-| storage current before READY, 1 us ramps (own row) | at most 20 uA | 4.9 to 17.8 uA, but 1.45 mA (ss_cold) and 1.42 mA (ff_hot) at 3.6 V (unmet) | powerup, all corners | schematic, run A |
-| RCI gain, model agreement | 1.8, 3 points | not built | model | none |
-| sequencer slack and routing | 0 ns, 0 violations | not built | flow | none |
+| row | limit | figure | view, run |
+|---|---|---|---|
+| idle current, 2.7 V, 27 C, tt | at most 250 nA (160 stretch) | 102.2 nA | schematic, D |
+| efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 74.6 % tt, 73.9 % least (ff_hot) | extracted detector, D |
+| efficiency over 5 samples | 60 % | 73.7 to 74.9 % | extracted detector, D |
+| low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at every corner | extracted detector, D |
+| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 15.08 to 15.95 uW over samples; 14.50 uW least over corners (ff_hot) | extracted detector, D |
+| piezo ceiling, 0.8 to 2.0 V, RCI on and off | at most 5.0 V | 4.72 V (2.0 V, RCI on, ss_cold) | extracted detector, D |
+| detection, 0.8 to 2.0 V, 20 samples and corners | at least 92 % | 94.08 % least of 20 samples at 0.8 V (tt); 93.87 % least over corners (ff_hot, 0.8 V) | extracted detector, R |
+| detection_block (signoff/peakdet.toml) | at least 92 % | 92.81 % least (ff_hot, 0.8 V, 10 samples) | extracted, D; DRC and LVS clean |
+| bias start-up, 1 us to 10 ms ramps | at least 8 nA | 12.97 nA least | schematic, D |
+| tracking loop phase margin | at least 45 degrees | 59.2 degrees (ff_hot, 0.8 V) | schematic, D |
+| logic-rail loop phase margin | at least 45 degrees | 86.2 degrees | schematic, D |
+| sequencer bench | 0 failures | 0 | RTL in Icarus, D |
+| RCI gain, model agreement, sequencer slack and routing | 1.8; 3 points; 0 ns; 0 | not built | none |
+| coil nodes, 2.0 V (own) | at most 5.5 V | 4.72 V | extracted detector, D |
+| efficiency at 0.8 V RCI off; INV_LEN = 0 (own) | 50 %; 60 % | 62.1 %; 74.7 % | extracted detector, D |
+| inverted residual, 1.0 V, RCI on (own) | at least 1.0 V | 1.024 V (ff_hot) | extracted detector, D |
+| inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, D |
+| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.476 V (ff_hot 2.2 V) to 1.72 V; 1.53 V least over 5 samples; ss_cold 2.2 V and two samples at 3.6 V stalled (open) | schematic, D and single runs |
+| VDDL as READY rises (own) | 1.45 to 1.8 V | 1.529 to 1.716 V | schematic, D |
+| coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 2.88 mA and 39.6 mA after READY at ff_hot 3.6 V (open) | schematic, D |
+| release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | schematic, D |
+| warm start, 1.6 and 2.0 V (own) | at most 1 maximum missed | 0 at every corner | extracted detector, D and R |
+| warm start, 0.8 and 1.2 V (own) | at most 1 | no PEAK at 0.8 V (open) | extracted detector, D |
+| VHI - max(VST, VR), slow and fast (own) | -25 mV; -150 mV | -18.2 mV; -81.5 mV | schematic, D |
+| OV knee (own) | 4.0 to 4.9 V | 4.28 to 4.73 V; 4.38 to 4.67 V over 8 samples | schematic, D |
+| ZCS turn-off current and tail energy (own) | above 0; at most 7.5 nJ | 0.42 mA least; 2.79 nJ most, 2.50 nJ over 10 samples | schematic, D |
 
-The idle current rose from 90.4 nA in the first cut to 99.3 nA with the
-VDDL boost and the power-up fixes of run A. The new integration settings of
-the idle deck do not account for it: the same netlist with the old settings
-gave 99.25 nA. Which of the circuit changes adds the 9 nA was not split out.
+The low-amplitude warm start, the power-up currents after READY and the
+stalled vddl runs are explained in `signoff/pending` and
+`doc/failures.rst`.
 
-Two runs that no row limits also show the detector's weak point: one false
-detection in the 2.0 V RCI-on run at ss_cold and one in mismatch sample 2 of
-the 2.0 V RCI-off run, each while the counted half-waves still converted.
-The mechanism is the one that fails the main function over mismatch
-(`doc/failures.rst`).
-
-The plots below come from run A at tt (schematic). They are drawn by
-`scripts/plot_harvest.py` (`make plots`).
+The plots below come from run A at tt (schematic, first cut). They are
+drawn by `scripts/plot_harvest.py` (`make plots`) and were not redrawn.
 
 ![harvest, RCI off](doc/plots/harvest_rci_off.png)
 ![harvest, RCI on](doc/plots/harvest_rci_on.png)
 
-The detector now arms on a rise since its release and is drawn
-(`make layout`, `doc/plots/peakdet_layout.png`, 90,419 um^2); every bench
-that holds it simulates its extracted netlist, while the track and comptrip
-benches hold its loop and comparator as schematics. `signoff run
-signoff/peakdet.toml` ended in SIGNOFF PASS in run C (detection_block least
-92.14 %, ff_hot, 0.8 V, extracted). With the new detector at tt
-(schematic, single runs): main function 15.5 to 16.7 uW over 5 samples
-(met), 2.0 V RCI off 74.8 %, 0.8 V RCI on 55.5 % with 3 extractions. The
-table above is from run A and older circuits; the figures of run C are in
-its build folder only, and run C's wall time (102 min 51 s) is over the
-30-minute aim because one harvest run stalled until its time-out.
+The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
+93,590 um^2, picture by `make layout-plot`).
 
 ![drawn peak detector](doc/plots/peakdet_layout.png)
 
@@ -109,25 +100,41 @@ its build folder only, and run C's wall time (102 min 51 s) is over the
 
 | run | what | where |
 |---|---|---|
-| A | `.ci/run` in a clean clone with an empty HOME: build, tests and `signoff run signoff/vibra.toml -j 8`, ending in SIGNOFF OPEN | this machine, eight cores, 52 min 10 s |
-| C | `.ci/run` of commit fa7128c in a clean clone beside the locked limits with an empty HOME, beside other work on the machine: build, tests, SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (main_function_typ sample 5 at 14.54 uW, vhi_margin_slow at ff_hot, and the ff_hot harvest run at 2.0 V with RCI on stopped at its 90-minute time-out; all three now in signoff/pending, the biased VHI selector taken out) | this machine, eight cores, 102 min 51 s wall, 279 CPU min, against the 30-minute aim |
-| B | the same `.ci/run` after comment and power-up window changes, in a clean clone beside the locked limits (lock check passed), ending in SIGNOFF OPEN with the figures of run A | this machine, eight cores, about 61 min |
+| A | `.ci/run` in a clean clone with an empty HOME, first cut, ending in SIGNOFF OPEN | this machine, eight cores, 52 min 10 s |
+| B | the same after comment and power-up window changes, beside the locked limits, ending in SIGNOFF OPEN | this machine, eight cores, about 61 min |
+| C | `.ci/run` of commit fa7128c in a clean clone beside the locked limits, beside other work: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra | this machine, eight cores, 102 min 51 s wall, 279 CPU min |
+| D | `.ci/run` of commit 9b16444 in a clean clone beside the locked limits with an empty HOME, nothing else running: build, 42 tests, SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (the detection rows lost five runs to the operating point of the detect bench, three vddl runs stalled past their time-out, and two pending rows were met; all mended or listed after it) | this machine, eight cores, 71 min 36 s wall, 508 CPU min |
+| R | `signoff sim` of single benches after run D: detect (tt over 20 samples, ss_cold, ff_hot), warmstart (ss_cold), signoff/peakdet.toml (SIGNOFF PASS), and the two locked harvest points at tt | this machine |
 
-Run A took 52 minutes of wall time on eight cores, against a CI budget of 30
-minutes. The 24 harvest runs used 80 % of the CPU time: each took 9 to 24
-minutes under the full load (median 14 minutes), where a run alone at tt took
-7 min 9 s (2.0 V, RCI off) and about 10 min (1.0 V, RCI on) in the first cut,
-against a budget of 4 CPU minutes (design review R8). PARK holds the coil
-nodes at VSS between conversions, so the quiet part of a half-wave costs
-about 100 time points. Each conversion costs most of the time: about 770 MOS
-are evaluated at every point, and each edge of the 1 MHz clock restarts the
-time step after its breakpoint and needs 13 to 25 points. XSPICE devices cut
-trtol to 1, and the harvest, idle and power-up decks set xtrtol back to 7
-(three times fewer points in harvest, and with gear integration thirteen
-times fewer on the slow power-up ramp). The KLU solver took the first
-conversion of the 1.0 V RCI-on run from 4 min 57 s to 3 min 20 s with the
-delivered energy within 0.1 %. The CPU time stays open in `signoff/pending`
-(harvest-cpu-time).
+The final commit was not put through a whole `.ci/run` after run D; its
+changes to benches and pending rows were checked by the runs R above.
+
+### Simulation cost
+
+The table gives the CPU time of one harvest run at tt (schematic, extracted
+detector), each run alone on its core of an otherwise idle eight-core
+machine, against the budget of 4 CPU minutes.
+
+| harvest point | first cut | now (run R) |
+|---|---|---|
+| 2.0 V, RCI off, VST 2.7 V (efficiency) | 7 min 9 s | 5 min 36 s |
+| 1.0 V, RCI on, VST 2.2 V (main function) | about 10 min | 8 min 9 s |
+
+Both are over the budget, which stays open in `signoff/pending`
+(harvest-cpu-time). The harvest deck runs with gear integration, KLU,
+bypass and reltol 5e-4; against a reltol 1e-4 reference at tt every locked
+point kept its counts, and efficiency and power stayed within 0.13 points
+and 0.27 %. Of one 1.0 V RCI-on run, 60 % of the time is spent loading
+the 731 device instances and 21 % factoring; about a quarter of the 57,000
+time points are rejected. vntol = 1e-5
+saved 7 % and was not taken.
+
+Run D took 71 min 36 s against the CI aim of 30 minutes (the hard limit is
+120). Its 24 harvest runs took 228 minutes of the 508 CPU minutes, the vddl
+bench with the gate-level sequencer 77 minutes (three of its runs stalled
+until their time-out), and the power-up bench, now run to 1 ms after the
+ramp with a 1 us step, most of the rest. The vddl bench's time-out is now
+15 minutes. On a machine with fewer cores CI takes longer in proportion.
 
 ## Set-up
 
@@ -137,7 +144,9 @@ and the sky130A kit under `$PDK_ROOT`. `signoff` is the judge of the project:
 only a last line of `SIGNOFF PASS` is a sign-off, and `SIGNOFF OPEN` means
 that all that failed stands in `signoff/pending`.
 
-The main job builds the sequencer views and runs the whole sign-off:
+The main job builds the sequencer views and the drawn detector, installs
+the Python packages of the measurement scripts, and runs the whole sign-off
+on every configuration in `signoff/`:
 
     make signoff
 
@@ -156,10 +165,3 @@ sign-off run.
 - `doc/design_review.rst`: faults found in the plan and how each is covered.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/crossings.rst`: block benches at the crossings of the operating range (`make crossings`), with misses.
-
-The harvest deck runs with bypass and reltol 5e-4. Against a reltol 1e-4
-reference at tt (schematic), every locked point kept its counts, and
-efficiency and power stayed within 0.13 points and 0.27 %. One run at 1.0 V
-with RCI on took 337 CPU s with it, 514 s with the old settings and 1404 s
-at reltol 1e-4, all under a fully loaded machine; the time of a run alone
-was not measured again.
