@@ -70,9 +70,9 @@ meas tran ready_before max v(xdut.ready) from=0 to=$&t_before
 meas tran ready_after min v(xdut.ready) from=$&t_after to=$&t_end
 
 * Supply windows
-* The peak current is taken from one time constant of 0.5 ohm and 22 uF after the
-* ramp up to 1 us before READY's edge, and again from 10 us after it to the
-* end, which on the slow ramp covers the climb with the switches released.
+* The peak current is taken from one time constant of 0.5 ohm and 22 uF
+* after the ramp up to 1 us before READY's edge, and again from 10 us after
+* it to the end, which on the slow ramp covers the climb with the switches released.
 * READY's edge itself charges the gates that it releases and takes the
 * sequencer out of reset, so across it the charge is printed instead.
 if ready_before < 1.0 and ready_after > 1.0 and t_after < t_end

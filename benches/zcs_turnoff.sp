@@ -132,7 +132,7 @@ let v_open = vs[length(vs) - 1] - 1.0
 let t_off = -1
 let i_off = 99
 let e_tail = 99
-let e_stored = 0
+let e_stored = -1
 meas tran t_off when v(xsw.GPA)=$&v_open rise=1 td=303u
 if t_off > 303e-6
   meas tran i_off find i(LCOIL) at=$&t_off
@@ -148,7 +148,7 @@ if t_off > 303e-6 and i_off < 90 and e_tail < 90
   let e_tail_nj = 1e9 * e_tail
   echo "i_off_ma = $&i_off_ma"
   echo "e_tail_nj = $&e_tail_nj"
-  if e_tail > 0
+  if e_tail > 0 and e_stored >= 0
     let tail_stored_pct = 100 * e_stored / e_tail
     echo "tail_stored_pct = $&tail_stored_pct"
   end

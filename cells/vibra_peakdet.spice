@@ -316,14 +316,13 @@ XMSN3  NSN2   VBN    NSN3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 a
 XMSN4  NSN3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Valley reference
-* While the detector is not armed and the input is below the hold, a 2 nA
-* sink pulls the hold down (about 400 V/s against 0.75 V/ms for the fastest
-* input) and RISE is kept at VSS, so the hold follows the input into each
+* While the detector is not armed and the input is below the hold, a sink
+* of half a bias unit (about 8 nA) pulls the hold down (about 1.6 V/ms, above
+* the 0.75 V/ms of the fastest input) and RISE is kept at VSS, so the hold follows the input into each
 * valley and the step is counted from there, not from the level at release.
 * Without it a detector released near the top of a steady swing (power-up
 * with the piezo already vibrating, or a residual of the wrong sign) never
-* saw a rise of 0.45 V again and stayed silent. The sink is half a bias
-* unit and is off whenever the input rises or STEP is high, so neither the
+* saw a rise of 0.45 V again and stayed silent. The sink is off whenever the input rises or STEP is high, so neither the
 * tracking nor the held peak sees it. A switch from the hold to RS in place
 * of the sink put the comparator in a loop around its own inputs, which
 * chattered. VALLEY = BEL and not STEP and not the hold-off. The inverter on

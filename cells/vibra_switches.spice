@@ -149,7 +149,7 @@ XMN38   GSP      SP1      VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5
 * ramp to 3.6 V, and S closes once per conversion, milliseconds apart.
 * The 6 pF boosts of the direct switches are refilled the same way.
 XMN39   BS       SREQB    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP37   TS       GSN      VST      TS    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refill limited to a few uA
+XMP37   TS       GSN      VST      TS    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refill of about 5 uA at most
 XMN40   GSN      SREQB    VSS      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.5 pF of gate off in a few ns
 XMP38   GSN      XS       TS       TS    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMN41   VR       GSN      BS       VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ carries the boost capacitor charge

@@ -173,7 +173,7 @@ XMNGI2 VOK NGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.12
 * Decoupling, 160 pF
 * The clocked load comes in bursts of 3 to 7 uA for a few us, beyond the
 * tail boost's cap, so the capacitor carries them. 80 pF let VDDL sag to
-* 1.405 V at ff_hot and 2.2 V. The MIM sits over the block's devices.
+* 1.405 V at ff_hot and 2.2 V.
 XCL1 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 XCL2 VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 

@@ -395,7 +395,7 @@ the fix taken and the run that covers each.
        extraction ever comes; in a transistor run at tt the detector
        released at 22 ms on a 2.0 V swing stayed silent for 38 ms
      - high
-     - until it is armed, a 2 nA sink pulls the hold down while the input
+     - until it is armed, a sink of about 8 nA pulls the hold down while the input
        is below it and RISE is held at VSS, so the step counts from the
        last valley
      - warmstart bench, rows warm_start (release at the peak and after it,

@@ -304,6 +304,13 @@ Right-half-plane pole with a matched boost cap
   unwrapped phase. The bench now withholds the figure unless both margins
   lie between 0 and 180 degrees.
 
+VDDL bench runs stalling (open)
+  In run D the vddl bench at ss_cold 2.2 V and two mismatch samples at tt
+  3.6 V had not finished after 30 minutes, where the other runs took 5 to 7
+  minutes with the same 1 us step ceiling. The runs were not examined
+  further. The bench's time-out is now 15 minutes, so a stall costs less
+  CI time, and the rows stand open.
+
 VDDL bench ending before READY
   At ss, 0 C and 3.6 V READY rose at 441 us, after the vddl bench's 400 us
   conversion, so no conversion was clocked. The conversion now comes at
@@ -348,7 +355,7 @@ Valley switch chattering with the comparator
   replaced by a current sink.
 
 Valley sink starving the tracking loop
-  A 2 nA sink on the hold for as long as the detector was unarmed loaded the
+  A sink of about 8 nA (half a bias unit) on the hold for as long as the detector was unarmed loaded the
   tracking loop during the rise, and in mismatch sample 2 the charger could
   not overcome it, so the hold stayed near 0.1 V and ten of sixty
   detection_block runs gave no PEAK. The sink now acts only while the input
