@@ -72,9 +72,9 @@ vibra_peakdet
   hold-off) the filter refills from VR and the hold is preset to the shifted
   input, and PEAK is held low. PEAK (VST level) then rises once the filtered
   VR has fallen about 14 mV below the hold, and only after the hold has risen
-  by about 0.45 V from its last valley. Until then a sink of about 8 nA pulls the hold
-  down while the input is below it, so the hold follows the input into each
-  valley. The block is drawn
+  by about 0.45 V from its last valley. Until then a sink of about 8 nA
+  pulls the hold down while the input is below it, so the hold follows the
+  input into each valley. The block is drawn
   (``make layout``) and simulated from its extracted netlist.
 
 vibra_zvs
