@@ -309,7 +309,10 @@ VDDL bench runs stalling (open)
   3.6 V had not finished after 30 minutes, where the other runs took 5 to 7
   minutes with the same 1 us step ceiling. The runs were not examined
   further. The bench's time-out is now 15 minutes, so a stall costs less
-  CI time, and the rows stand open.
+  CI time, and the rows stand open. In run E one sample at tt 2.2 V, which
+  had passed in run D, ended at 0.74 ms with the d_cosim error "XSPICE time
+  is behind vtime" from the RTL sequencer, so the bench does not give the
+  same outcome from run to run.
 
 VDDL bench ending before READY
   At ss, 0 C and 3.6 V READY rose at 441 us, after the vddl bench's 400 us
