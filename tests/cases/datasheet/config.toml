@@ -1,0 +1,14 @@
+include = "datasheet/limits.toml"
+
+[[spec]]
+name = "drop_high"
+figure = "b.drop"
+max = 5
+unit = "mV"
+samples = 3
+
+[[spec]]
+name = "absent"
+figure = "b.none"
+max = 1
+unit = "V"

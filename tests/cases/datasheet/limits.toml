@@ -1,0 +1,5 @@
+[[spec]]
+name = "gain_low"
+figure = "b.gain"
+min = 2.0
+unit = "ratio"
