@@ -13,7 +13,7 @@ JOBS      ?= 8
 RTL       := rtl/vibra_sequencer.sv
 COSIM     := rtl/vibra_sequencer_cosim.sv
 
-.PHONY: all build rtl gl layout layout-plot deps test sim signoff crossings pending plots clean
+.PHONY: all build rtl gl layout layout-plot flow deps test sim signoff crossings pending plots clean
 
 all: build
 
@@ -40,6 +40,10 @@ build/gl/vibra_sequencer.json: $(RTL) scripts/synth.ys build/gl/sky130_fd_sc_hd_
 
 build/gl/vibra_logic.spice: build/gl/vibra_sequencer.json scripts/gl2spice.py
 	$(PYTHON) scripts/gl2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# The stock OpenROAD flow at the slow and fast corners, into build/flow
+flow:
+	bash flow/run.sh
 
 #------------------------------------------------------------------------------
 # Drawn peak detector

@@ -227,8 +227,11 @@ module vibra_sequencer (
   assign boost    = rst_n && ((state == WAKE) || (state == EXTRACT) || (state == TAIL) || (state == TRANSFER));
   assign zcs_arm  = rst_n && (transfer_age == 2'd2);
 
+  // MNX1 follows the whole transfer phase, not MPA. ZCS can trip on its arming
+  // edge while the state register still shows EXTRACT or TAIL, and with MNX1
+  // following MPA every coil switch would then be open for a cycle.
   assign en_s  = rst_n && (state == EXTRACT) && !zvs_end;
-  assign en_x1 = !rst_n || in_xfer || ((state == TRANSFER) || (state == FREEWHEEL) || (state == SETTLE) || (state == PARK));
+  assign en_x1 = !rst_n || xfer_phase || ((state == FREEWHEEL) || (state == SETTLE) || (state == PARK));
   assign en_x2 = !rst_n || in_tail || ((state == WAKE) || (state == FREEWHEEL) || (state == SETTLE) || (state == PARK))
                  || ((state == EXTRACT) && !zvs_end);
   assign en_pa = rst_n && in_xfer;
