@@ -382,3 +382,28 @@ Reset never reached the registers in the bench
   The sequencer bench started rst_n at 0 by declaration, which gives no
   negative edge in Icarus, so every register stayed unknown. The bench now
   drives rst_n from unknown to 0 at time 0.
+
+All coil switches open for one cycle on an early ZCS
+  When TRANSFER was entered through the ZVS flag and ZCS tripped on its
+  arming edge while the state register still showed EXTRACT or TAIL, MNX1
+  followed MPA and opened with it, so no switch carried the coil current for
+  one cycle. The bench's reference model found it (3 failures in the
+  directed case, 46 with random ZCS timing). MNX1 now follows the whole
+  transfer phase.
+
+Stimulus on the clock edge in the sequencer bench
+  Random inputs could change in the same time step as a clock edge, so the
+  outcome depended on Icarus's event order. The clock edges now sit half a
+  nanosecond off the stimulus grid.
+
+3 Sequencer flow
+================
+
+Sources looked for under the flow's platform folder
+  The flow's config.mk resolved the project root with a deferred
+  assignment, which ORFS evaluated from its own folder. An immediate
+  assignment fixed it.
+
+Detailed routing slow at 35 % utilisation
+  The detailed router spent 90 s clearing its last four violations. At a
+  core utilisation of 30 % it settles in about 30 s.
