@@ -13,7 +13,7 @@ JOBS      ?= 8
 RTL       := rtl/vibra_sequencer.sv
 COSIM     := rtl/vibra_sequencer_cosim.sv
 
-.PHONY: all build rtl gl layout layout-plot deps test sim signoff crossings pending plots clean
+.PHONY: all build rtl gl layout layout-plot deps test sim signoff crossings pending plots model-plots clean
 
 all: build
 
@@ -107,3 +107,16 @@ plots:
 	    "harvest, 2.0 V, RCI off, VST 2.7 V, tt (schematic)" doc/plots/harvest_rci_off.png
 	$(PYTHON) scripts/plot_harvest.py $(RUNS)/tt_rci_1_vdd_2.2_vp0_1.0 \
 	    "harvest, 1.0 V, RCI on, VST 2.2 V, tt (schematic)" doc/plots/harvest_rci_on.png
+
+# The model bench at both storage voltages of every corner, then the model's
+# curves against amplitude with the transistor figures of the last sign-off
+# run marked, from its values.csv where there is one.
+MODEL_RUNS  ?= build/model
+TRANSISTORS ?= build/signoff/vibra/spec/values.csv
+
+model-plots: build deps
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner -j 2 \
+	        --out $(MODEL_RUNS)/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/plot_model.py $(MODEL_RUNS) $(TRANSISTORS) doc/plots
