@@ -407,3 +407,28 @@ Sources looked for under the flow's platform folder
 Detailed routing slow at 35 % utilisation
   The detailed router spent 90 s clearing its last four violations. At a
   core utilisation of 30 % it settles in about 30 s.
+
+4 Behavioural model
+===================
+
+Rest deck ran without its sequencer
+  ngspice lowercases the sim_args of d_cosim, and a $ROOT inside an
+  included file was never substituted, so the model bench's rest deck ran
+  with no sequencer. The only sign was an "Unable to open input file" line,
+  which is not an error line, so the run passed (101.65 nA against 101.87 nA
+  with the sequencer). The bench now inlines the includes, links the RTL
+  image into its run folder under a lowercase name, and fails on that line.
+
+Conversion decks started before the boost capacitors had refilled
+  EXTRACT at 30 us came before the boost capacitor of S had refilled, so the
+  measured S resistance and control charge were off by half or more. The
+  conversion now starts at 60 us.
+
+Load of the rectified node left out
+  The first model left out the load on VR (170 to 350 nA once VR passes
+  VST), so its peaks came out about 20 mV high. The detector deck now
+  measures a load table.
+
+Second conversion after OV
+  The first model allowed a PEAK on a second rise that stayed below the
+  rectifier's level. The piezo must now pass that level again.

@@ -160,3 +160,10 @@ boost           out    fast comparator bias
 zcs_arm         out    arms the ZCS comparator
 en_s ... en_d2  out    switch enables of section 4
 =============== ====== ===================================================
+
+A ZVS pulse must end within two clock cycles. A pulse still high on the
+third edge after it rose carries its flag into TAIL, which then ends at
+once and closes MPA (seen in the sequencer bench with pulses of 2 to 4 us).
+The ZVS comparator's pulses last 0.2 to 0.6 us, because MNX1 or the direct
+pair clamps LX1 as soon as the next state begins, and the bench's random
+pulses are kept under 1.5 us.
