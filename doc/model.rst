@@ -90,26 +90,32 @@ output power with RCI on over that with RCI off, both in steady state.
 ============
 
 The model bench (``python3 -m vibra.model_bench``, bench ``model`` in
-``signoff/vibra.toml``) runs four decks of ``benches/model`` through
+``signoff/vibra.toml``) runs six decks of ``benches/model`` through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, at the corner of the run and at its
 storage voltage SIGNOFF_VDD, and writes ``model_params.toml`` in the run
 folder. Every block is its schematic except the peak detector, which is its
-extracted layout. The decks and their figures are listed below.
+extracted layout, and whose loop and comparator the detector's noise deck
+holds alone as schematics. The decks and their figures are listed below.
 
-============ ===================================================== =========================================
-deck         set-up                                                parameters
-============ ===================================================== =========================================
-convert.sp   NVC, bulk selector, bias, switches, ZVS and ZCS,      R_NVC, R_S, R_MNX2, V_NVC (EXTRACT);
-rci = 0      coil, piezo charged to 3.7 V with P2 high, EXTRACT,   R_pair of D2, R_zvs, t_h (TAIL); R_MNX1,
-             TAIL, TRANSFER, FREEWHEEL by a logic stand-in         R_MPA, V_ZCS, t_ZCS, V_D, control charge
-convert.sp   the same, 2.9 V with P1 high, EXTRACT, TRANSFER,      the same for EXTRACT and TRANSFER, t_h
-rci = 1      FREEWHEEL and INVERT of 68 us through D1              after EXTRACT, k and R_pair of D1,
-                                                                   control charge with INVERT
-detect.sp    bias, NVC, bulk selector and detector, one rise of    dV at PEAK, OV knee, load of VR
-             a 2.5 V amplitude from an empty piezo
-rest.sp      whole core with the RTL sequencer, piezo at rest,     idle current (mean from 1.0 to 1.5 ms)
-             storage ramped in 100 us
-============ ===================================================== =========================================
+================ ===================================================== =========================================
+deck             set-up                                                parameters
+================ ===================================================== =========================================
+convert.sp       NVC, bulk selector, bias, switches, ZVS and ZCS,      R_NVC, R_S, R_MNX2, V_NVC (EXTRACT);
+rci = 0          coil, piezo charged to 3.7 V with P2 high, EXTRACT,   R_pair of D2, R_zvs, t_h (TAIL); R_MNX1,
+                 TAIL, TRANSFER, FREEWHEEL by a logic stand-in         R_MPA, V_ZCS, t_ZCS, V_D, control charge
+convert.sp       the same, 2.9 V with P1 high, EXTRACT, TRANSFER,      the same for EXTRACT and TRANSFER, t_h
+rci = 1          FREEWHEEL and INVERT of 68 us through D1              after EXTRACT, k and R_pair of D1,
+                                                                       control charge with INVERT
+detect.sp        bias, NVC, bulk selector and detector, one rise of    dV at PEAK, OV knee, load of VR
+                 a 2.5 V amplitude from an empty piezo
+rest.sp          whole core with the RTL sequencer, piezo at rest,     idle current (mean from 1.0 to 1.5 ms)
+                 storage ramped in 100 us
+noise_detect.sp  bias, filter, the detector's loop and comparator,     detector noise (section 4)
+                 VR at 3.0 V, ``.ac`` and ``.noise`` as the loop
+                 tracks and 15 mV before the comparator trips
+noise_zcs.sp     bias with BOOST high, ZCS armed, ``.ac`` and          ZCS noise (section 4)
+                 ``.noise`` at the static trip of the MPA drop
+================ ===================================================== =========================================
 
 A resistance is energy-weighted over its state, the integral of its drop
 times the coil current over that of the current squared, so it holds the
@@ -118,7 +124,7 @@ storage charge of the conversion less the blocks' standing current and less
 the coil current that MPA returns. A conversion with TAIL takes the rci = 0
 figures and one with INVERT the rci = 1 figures.
 
-The parameters of the run named in section 3 are given below for both
+The parameters of the runs named in section 3 are given below for both
 storage voltages of each corner.
 
 ===================== ======= ======= ======= ======= ======= =======
@@ -143,6 +149,8 @@ V_D (V)               0.70    0.72    0.77    0.80    0.63    0.64
 k                     0.840   0.851   0.841   0.853   0.835   0.847
 control, TAIL (nC)    0.73    0.74    0.72    0.65    0.82    0.86
 control, INVERT (nC)  0.48    0.47    0.46    0.38    0.57    0.59
+detector noise (uV)   195     194     169     168     227     226
+ZCS noise (uV)        7.2     6.3     6.0     5.7     9.6     7.5
 ===================== ======= ======= ======= ======= ======= =======
 
 The hand-over time is 0.47 us after TAIL and 0.43 us after EXTRACT at every
@@ -151,23 +159,26 @@ corner. R_NVC is 12.7 to 14.7 ohm in the rci = 1 deck, which starts lower.
 3 Figures
 =========
 
-The figures below come from the model, 2026-12-22 run of the model bench,
-``signoff sim signoff/vibra.toml model`` at each corner, which ran both
-storage voltages. The rows judge ``rci_gain`` at 2.2 V and ``eta_pct`` at
-2.7 V (tt only for the efficiency row); the other column is for the plots.
+The figures below come from the model, 2026-12-22 runs of the model bench
+with its noise decks, ``signoff sim signoff/vibra.toml model`` at each
+corner and both storage voltages, one core each. The rows judge
+``rci_gain`` at 2.2 V and ``eta_pct`` at 2.7 V (tt only for the efficiency
+row); the other column is for the plots.
 
 ========== ================================ =============================== ==============
 corner     RCI gain, 1.0 V, VST 2.2 V        efficiency, 2.0 V, RCI off,     CPU per corner
                                              VST 2.7 V
 ========== ================================ =============================== ==============
-tt         2.361 (15.57 over 6.60 uW)       75.00 %                         79 s
-ss_cold    2.421 (16.10 over 6.65 uW)       75.42 %                         82 s
-ff_hot     2.298 (14.71 over 6.40 uW)       74.25 %                         75 s
+tt         2.361 (15.57 over 6.60 uW)       75.00 %                         80 s
+ss_cold    2.421 (16.10 over 6.65 uW)       75.42 %                         78 s
+ff_hot     2.298 (14.71 over 6.40 uW)       74.25 %                         71 s
 ========== ================================ =============================== ==============
 
 The RCI gain meets the specification's 1.8 at every corner and misses the
 2.5 stretch. The CPU time is that of the block decks of both storage
-voltages; the model itself takes well under a second.
+voltages, of which the two noise decks take 1.9 to 2.4 s at each. The rest
+of a run, the model with the noise estimate of section 4 and signoff's own
+set-up, takes about 3 s.
 
 The transistor figures of the harvest bench (run D, schematic with the
 extracted detector) are compared below with the model at the same points.
@@ -215,6 +226,27 @@ idle current                                0.7 %
 delivered                                   75.0 %
 =========================================== =======
 
+The loss shares of one half-wave at 1.0 V, RCI on, tt, 2.2 V are given below
+in the same way, as the model bench prints them from the tt parameters at
+2.2 V. Of the 209.0 nJ on the piezo at the 2.98 V peak, the piezo keeps the
+inverted residual of 1.11 V into the next half-wave, which is listed as
+kept. INVERT loses 0.5 CP v^2 (1 - k^2) in the direct pair, the coil and
+the piezo.
+
+=========================================== =======
+loss                                        share
+=========================================== =======
+detector drop before EXTRACT                5.3 %
+EXTRACT (piezo, coil, NVC, S, MNX2)         7.6 %
+TRANSFER (coil, MNX1, MPA)                  3.7 %
+ZCS early trip through the body diode       0.1 %
+INVERT (piezo, coil, direct pair)           5.8 %
+control charge                              0.5 %
+idle current                                0.9 %
+delivered                                   62.1 %
+inverted residual kept on the piezo         14.0 %
+=========================================== =======
+
 The plots ``doc/plots/model_tt.png``, ``model_ss_cold.png`` and
 ``model_ff_hot.png`` draw the model's efficiency at 2.7 V and its output
 power and RCI gain at 2.2 V against amplitude from 0.5 to 2.5 V, with the
@@ -226,16 +258,144 @@ above and the harvest runs of run D. Above about 1.7 V with RCI on, OV
 conversions cap the power, which flattens the curves and takes the gain down
 to about 1.
 
-4 What the model leaves out
+4 Comparator noise
+==================
+
+ngspice's devices are silent in transient and it has no periodic noise
+analysis, so the comparator noise of the model is an estimate from
+``.noise``. The two noise decks bias the detector's comparator path and the
+ZCS comparator at their operating points as they decide, and take the gain
+(``.ac``) and the noise (``.noise``) from the comparator's input to the
+output of its first stage, from 0.1 Hz to 1 GHz. The rms input-referred
+noise is::
+
+    v_n^2 = integral of S_in(f) |H(f) / H(f0)|^2 df
+
+with S_in the input-referred density of ``.noise``, H the gain of ``.ac``
+and f0 = 0.1 Hz. The weight is the first stage's own response, so the
+noise counts as far as the stage passes it to the decision, and its
+integral is the noise bandwidth that the bench prints. A figure that is
+missing or not finite fails the bench, as do runs whose two gains differ by
+more than 2 % (they would look at different paths) and devices whose noise
+is negative and holds more than 1e-3 of the output noise.
+
+4.1 Detector
+------------
+
+The input is VR and the first stage's outputs are the comparator's load
+nodes, so the path holds the filter, the follower, and the comparator's
+pair and loads. The loop and comparator are the schematics of
+``cells/vibra_peakdet.spice``, the filter is in kit parts, and VR and the
+local supply sit at 3.0 V, the peak of a 1.0 V half-wave with RCI on. The
+threshold noise has two independent parts, which add in quadrature.
+
+- Hold. While the loop tracks the peak, the hold carries the noise of the
+  filter, follower, OTA and charger within the loop's band, and keeps the
+  sample it has when the charger lets go. This is the hold's total noise at
+  the tracking operating point, referred to VR by the loop's gain of 0.82.
+- Comparator path. The hold is kept quiet at its tracked level, VR falls,
+  and the comparator is biased 15 mV (in VR) before its static trip, on the
+  branch it holds before PEAK. Nearer the trip the positive feedback of its
+  cross-coupled loads raises the gain and narrows the band, and the stage
+  stops following the input. At PEAK a 2.0 V half-wave falls at about
+  210 V/s, and at tt the path's corner of 4.3 kHz lets the input move 7.8 mV
+  in one time constant. The bench fails where this lag exceeds the 15 mV
+  margin, so the band that decides PEAK is no wider than the one measured
+  and the figure is an upper estimate. The same deck run by hand at tt,
+  2.2 V (2026-12-22) gave 127 and 93 uV for the path at 10 and 5 mV,
+  against 156 uV at 15 mV.
+
+The slow part of the follower's and filter's noise is counted in both
+parts, although it cancels between the peak and PEAK, which also reads high.
+The droop sink's shot noise, integrated on the 5 pF hold over the 1 ms from
+the peak to PEAK, is about 20 uV (the square root of q I T / C^2 with
+I = 70 pA, by hand) and is left out.
+
+4.2 ZCS
+-------
+
+The input is the drop across MPA (LX2 above VST), with the bias block's
+boost current on and ZCS armed, and the first stage's output is B. MPA is a
+10 ohm resistor in the deck, so no kit switch is in the path. The
+comparator is biased at its static trip, where the inverter after B reads
+mid-supply, which is 7.4 mV at tt, 2.2 V against the 5.6 mV of a
+conversion. The
+drop falls by about 2.4 mV/us in TRANSFER and covers the difference in
+0.8 us, within B's time constant of 3.2 us (a 50 kHz corner at tt, 2.2 V),
+so the stage decides within its own band and the band is B's.
+
+The kit's negative noise of a fully-on nfet_g5v0d10v5 shows in this deck
+with VST at 2.7 V. The nMOS of the bias block's BOOST inverter and of the
+ZCS arming inverter (Vds = 0) read negative, at most 2e-7 of the output
+noise. Neither is in the comparator's signal path, and the bench names them
+in its output.
+
+4.3 Figures
+-----------
+
+The noise figures of the model bench runs of 2026-12-22 (tt, ss_cold and
+ff_hot, at both storage voltages) are listed below, from the schematics of
+the bias block, the detector's loop and comparator, and ZCS. The detector's
+figures are in VR and ZCS's across MPA, with each noise bandwidth.
+
+========= ====== ============ ================= ================= ================
+corner    VST    detector     comparator path   hold              ZCS
+========= ====== ============ ================= ================= ================
+tt        2.2    195 uV       156 uV, 5.5 kHz   117 uV, 3.1 kHz   7.2 uV, 79 kHz
+tt        2.7    194 uV       156 uV, 5.6 kHz   117 uV, 3.2 kHz   6.3 uV, 63 kHz
+ss_cold   2.2    169 uV       133 uV, 4.4 kHz   104 uV, 2.4 kHz   6.0 uV, 52 kHz
+ss_cold   2.7    168 uV       133 uV, 4.4 kHz   103 uV, 2.5 kHz   5.7 uV, 47 kHz
+ff_hot    2.2    227 uV       181 uV, 7.1 kHz   137 uV, 4.1 kHz   9.6 uV, 137 kHz
+ff_hot    2.7    226 uV       180 uV, 7.1 kHz   137 uV, 4.2 kHz   7.5 uV, 96 kHz
+========= ====== ============ ================= ================= ================
+
+Against the detector's drop of about 80 mV and the 5.6 mV of ZCS, the noise
+is 0.3 % and 0.1 % of the threshold.
+
+4.4 Effect on the figures
+-------------------------
+
+The model takes each threshold as normal about its nominal value with the
+rms noise above, held through a steady state. The first order averages out,
+so the mean of a figure moves by its curvature only. The bench takes the
+Gaussian average from the three-point Gauss-Hermite rule, which is exact
+for a figure up to fifth order in the threshold. The spread is the slope
+times the noise, the rms change of the figure from one draw of the
+threshold to the next. The comparators' noises are independent, so their
+mean shifts and their variances add. A draw held through a steady state
+suits the flicker noise. White noise changes the threshold from one
+half-wave to the next and reaches the next half-wave only through the
+residual, which the estimate does not follow.
+
+The bench prints the slopes and the effect in every run. At tt, 2.7 V the
+efficiency at 2.0 V with RCI off moves by 0.041 points per mV of detector
+threshold and by 0.050 points per mV of ZCS threshold. The effect at the
+rows' conditions is listed below, from the same runs.
+
+========= ============================== =================================== ==============
+corner    efficiency, 2.0 V, RCI off,    output power, 1.0 V, RCI on,        RCI gain,
+          VST 2.7 V: mean, spread        VST 2.2 V: mean, spread             mean
+========= ============================== =================================== ==============
+tt        -3.6e-7, 0.0080 points         +0.03 pW, 5.4 nW                    -9e-8
+ss_cold   -2.9e-7, 0.0069 points         +0.09 pW, 4.8 nW                    -7e-8
+ff_hot    -4.6e-7, 0.0094 points         +0.6 pW, 6.0 nW                     -4e-8
+========= ============================== =================================== ==============
+
+The printed ``rci_gain`` and ``eta_pct`` stay the nominal figures. With the
+noise they would move by under 1e-6 points and 1e-6 of the gain, far below
+the model's 0.36 point agreement with the transistors. The transistor
+figures of the harvest bench, against which the model is compared, are
+noiseless because ngspice's devices are silent in transient, so the
+nominal figure is the one that compares with them.
+
+5 What the model leaves out
 ===========================
 
 The model leaves out the following, each with its size where it is known.
 
-- Comparator noise. No .noise deck is run, and ngspice has no periodic noise
-  analysis. At tt and 2.7 V the efficiency moves by 0.041 points per mV of
-  detector threshold and by 0.050 points per mV of ZCS threshold, so 12 mV
-  rms at the detector or 10 mV rms at ZCS would move it by 0.5 point. The
-  bench prints these slopes in every run.
+- Comparator noise in the printed figures, which are nominal (section 4),
+  and the noise of ZVS, the NVC comparators and OV, for which no noise deck
+  is run.
 - Mismatch. The bench runs the nominal devices of each corner only.
 - The NVC level's dependence on current. V_NVC is read at the current of its
   deck, and the NVC conducts further at lower currents. Below 0.75 to 0.85 V
@@ -255,7 +415,7 @@ The model leaves out the following, each with its size where it is known.
 - Substrate injection by the MPA body diode and the coil nodes below VSS.
   Like ngspice, the model credits the body-diode tail to storage.
 
-5 Files
+6 Files
 =======
 
 The model and its bench are made of the files listed below.

@@ -144,10 +144,14 @@ def test_broken_parameter_file_fails(name):
         model.read_parameters(CASES / name)
 
 
-@pytest.mark.parametrize("old, new", [("inversion_k   = ", 'inversion_k   = "high" #'),
-                                      ("inversion_k   = ", "inversion_k   = nan #"),
+@pytest.mark.parametrize("old, new", [("inversion_k    = ", 'inversion_k    = "high" #'),
+                                      ("inversion_k    = ", "inversion_k    = nan #"),
                                       ("[rci]", "[rci]\nspare = 1.0"),
-                                      ("load_a        = [", "load_a        = [1e-9, ")])
+                                      ("load_a         = [", "load_a         = [1e-9, "),
+                                      ("detect_noise_v = ", "detect_noise_v = -"),
+                                      ("zcs_noise_v    = ", "zcs_noise_v    = 0 #"),
+                                      ("zcs_noise_v    = ", "zcs_noise_v    = inf #"),
+                                      ("detect_noise_v = ", "# detect_noise_v = ")])
 def test_wrong_value_fails(tmp_path, old, new):
     text = (CASES / "model_params_tt.toml").read_text()
     assert text.count(old) == 1

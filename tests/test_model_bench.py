@@ -66,6 +66,12 @@ def test_missing_table_raises(run, tmp_path, monkeypatch):
         model_bench.simulate(run, "detect", "detect.sp", {}, "detect.dat", ["v(p1)"])
 
 
+def test_noise_deck_without_tables_fails(run, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "done"))
+    with pytest.raises(model_bench.WaveformError, match="no such noise summary"):
+        model_bench.noise_decks(run, 0.08)
+
+
 def test_main_needs_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)

@@ -58,24 +58,27 @@ class Conversion:
 @dataclass(frozen=True)
 class Parameters:
     """One corner at one storage voltage; full holds the TAIL deck, rci the INVERT deck."""
-    storage_v:     float
-    detect_drop_v: float    # fall below the half-wave maximum at PEAK
-    ov_knee_v:     float    # VR at which OV rises
-    tail_stop_ohm: float    # ZVS ends TAIL at this resistance times the coil current
-    inversion_k:   float    # -v_after / v_before of INVERT
-    idle_a:        float    # storage current at rest
-    load_v:        tuple    # piezo voltages at which the rectified node's load was read
-    load_a:        tuple    # its load there, beyond the 20 Mohm leak
-    full:          Conversion
-    rci:           Conversion
-    board:         Board = field(default_factory=Board)
-    timing:        Timing = field(default_factory=Timing)
+    storage_v:      float
+    detect_drop_v:  float            # fall below the half-wave maximum at PEAK
+    ov_knee_v:      float            # VR at which OV rises
+    tail_stop_ohm:  float            # ZVS ends TAIL at this resistance times the coil current
+    inversion_k:    float            # -v_after / v_before of INVERT
+    idle_a:         float            # storage current at rest
+    load_v:         tuple            # piezo voltages at which the rectified node's load was read
+    load_a:         tuple            # its load there, beyond the 20 Mohm leak
+    full:           Conversion
+    rci:            Conversion
+    detect_noise_v: float = 0.0      # rms threshold noise of the detector, in piezo volts
+    zcs_noise_v:    float = 0.0      # rms threshold noise of ZCS, across MPA
+    board:          Board = field(default_factory=Board)
+    timing:         Timing = field(default_factory=Timing)
 
 
 TABLES = ["load_v", "load_a"]
 MEASURED = [item.name for item in fields(Parameters)
             if item.name not in ["full", "rci", "board", "timing"] + TABLES]
 CONVERSION = [item.name for item in fields(Conversion)]
+NOISE = ["detect_noise_v", "zcs_noise_v"]
 
 
 def read_parameters(path):
@@ -108,6 +111,8 @@ def read_parameters(path):
     if len(tables["load_v"]) != len(tables["load_a"]) or any(
             high <= low for low, high in zip(tables["load_v"], tables["load_v"][1:])):
         raise ModelError(f"{path}: load_v must rise and match load_a in length")
+    if bad := [name for name in NOISE if top[name] <= 0]:
+        raise ModelError(f"{path}: {', '.join(bad)} must be a positive rms noise")
     full = Conversion(**numbers(data.get("full"), CONVERSION, (), "table [full]"))
     rci = Conversion(**numbers(data.get("rci"), CONVERSION, (), "table [rci]"))
     return Parameters(**top, **tables, full=full, rci=rci)
@@ -115,9 +120,9 @@ def read_parameters(path):
 
 def write_parameters(path, parameters, corner):
     lines = ["# Model parameters from the block decks of benches/model, written by vibra/model_bench.py",
-             f'corner        = "{corner}"']
-    lines += [f"{name:<14s}= {getattr(parameters, name):.9g}" for name in MEASURED]
-    lines += [f"{name:<14s}= [" + ", ".join(f"{value:.6g}" for value in getattr(parameters, name)) + "]"
+             f'corner         = "{corner}"']
+    lines += [f"{name:<15s}= {getattr(parameters, name):.9g}" for name in MEASURED]
+    lines += [f"{name:<15s}= [" + ", ".join(f"{value:.6g}" for value in getattr(parameters, name)) + "]"
               for name in TABLES]
     for section in ("full", "rci"):
         conversion = getattr(parameters, section)
@@ -499,6 +504,7 @@ def figures(parameters, amplitude_v, rci, strict=True):
     board = parameters.board
     energy = sum(wave.energy_j for wave in waves) / len(waves)
     piezo = sum(0.5 * board.piezo_cp_f * wave.peak_v ** 2 for wave in waves) / len(waves)
+    kept = sum(0.5 * board.piezo_cp_f * wave.residual_v ** 2 for wave in waves) / len(waves)
     losses = {}
     for wave in waves:
         for name, value in wave.losses.items():
@@ -511,6 +517,7 @@ def figures(parameters, amplitude_v, rci, strict=True):
         "residual_v": waves[-1].residual_v,
         "energy_j": energy,
         "piezo_j": piezo,
+        "kept_j": kept,
         "period": len(waves),
         "losses": losses,
     }
@@ -524,24 +531,77 @@ def rci_gain(parameters, amplitude_v=1.0):
     return figures(parameters, amplitude_v, rci=True)["p_out_w"] / full
 
 
+def loss_shares(values):
+    """Shares of 0.5 CP Vpk^2 from figures(): each loss, what storage keeps, and what the piezo keeps.
+
+    With RCI on, the piezo keeps the inverted residual into the next
+    half-wave. The shares add up to one.
+    """
+    piezo = values["piezo_j"]
+    if piezo <= 0:
+        raise ModelError("no energy on the piezo at the peak")
+    shares = {name: value / piezo for name, value in values["losses"].items()}
+    shares["delivered"] = values["energy_j"] / piezo
+    shares["kept"] = values["kept_j"] / piezo
+    return shares
+
+
 #------------------------------------------------------------------------------
-# Comparator noise
+# Comparator thresholds and noise
 #------------------------------------------------------------------------------
+
+def shifted(parameters, detector_v=0.0, zcs_v=0.0):
+    """Parameters with the detector's drop and both ZCS thresholds moved."""
+    return replace(parameters, detect_drop_v=parameters.detect_drop_v + detector_v,
+                   full=replace(parameters.full, zcs_trip_v=parameters.full.zcs_trip_v + zcs_v),
+                   rci=replace(parameters.rci, zcs_trip_v=parameters.rci.zcs_trip_v + zcs_v))
+
 
 def threshold_sensitivity(parameters, amplitude_v, rci, step_v=1e-3):
-    """Change of efficiency (points per mV) for a shift of the detector's and of the ZCS threshold.
-
-    ngspice has no periodic noise analysis, and no .noise estimate is taken
-    here, so the model leaves comparator noise out. These slopes give the rms
-    noise that would move the efficiency by a given amount.
-    """
+    """Change of efficiency (points per mV) for a shift of the detector's and of the ZCS threshold."""
     base = figures(parameters, amplitude_v, rci)["eta"]
-    detector = replace(parameters, detect_drop_v=parameters.detect_drop_v + step_v)
-    zcs = replace(parameters,
-                  full=replace(parameters.full, zcs_trip_v=parameters.full.zcs_trip_v + step_v),
-                  rci=replace(parameters.rci, zcs_trip_v=parameters.rci.zcs_trip_v + step_v))
     scale = 100 / (1e3 * step_v)
     return {
-        "detector_pp_per_mv": (figures(detector, amplitude_v, rci)["eta"] - base) * scale,
-        "zcs_pp_per_mv": (figures(zcs, amplitude_v, rci)["eta"] - base) * scale,
+        "detector_pp_per_mv": (figures(shifted(parameters, detector_v=step_v), amplitude_v, rci)["eta"]
+                               - base) * scale,
+        "zcs_pp_per_mv": (figures(shifted(parameters, zcs_v=step_v), amplitude_v, rci)["eta"]
+                          - base) * scale,
     }
+
+
+# Three-point Gauss-Hermite rule for a unit normal variable: nodes 0 and
+# +-sqrt(3), weights 2/3 and 1/6
+GAUSS_NODE = math.sqrt(3.0)
+GAUSS_OUTER = 1 / 6
+
+# figure, its mean and its spread over the noise
+NOISE_FIGURES = (("eta", "eta_mean", "eta_spread"), ("p_out_w", "p_mean_w", "p_spread_w"))
+
+
+def noise_effect(parameters, amplitude_v, rci):
+    """Efficiency and output power averaged over the comparators' threshold noise.
+
+    Each threshold is taken as normal about its nominal value with the rms
+    noise of its .noise deck, and held through a steady state. The mean of
+    a figure f is its Gaussian average by the three-point Gauss-Hermite
+    rule, exact for an f of up to fifth degree in the threshold::
+
+        mean - f(0) = (f(+sqrt(3) s) + f(-sqrt(3) s) - 2 f(0)) / 6,  about f'' s^2 / 2
+
+    The first order averages out, so the mean moves by the curvature only.
+    The spread is the rms change from one threshold draw to the next, f' s,
+    from the same points. The two comparators' noises are independent, so
+    their shifts and variances add.
+    """
+    base = figures(parameters, amplitude_v, rci)
+    result = {"eta": base["eta"], "p_out_w": base["p_out_w"], "eta_mean": base["eta"],
+              "p_mean_w": base["p_out_w"], "eta_spread": 0.0, "p_spread_w": 0.0}
+    for name, noise in (("detector_v", parameters.detect_noise_v), ("zcs_v", parameters.zcs_noise_v)):
+        if not math.isfinite(noise) or noise < 0:
+            raise ModelError(f"comparator noise {noise!r} V is not a finite rms value")
+        low = figures(shifted(parameters, **{name: -GAUSS_NODE * noise}), amplitude_v, rci)
+        high = figures(shifted(parameters, **{name: GAUSS_NODE * noise}), amplitude_v, rci)
+        for figure, mean, spread in NOISE_FIGURES:
+            result[mean] += GAUSS_OUTER * (low[figure] + high[figure] - 2 * base[figure])
+            result[spread] = math.hypot(result[spread], (high[figure] - low[figure]) / (2 * GAUSS_NODE))
+    return result

@@ -2,6 +2,10 @@
 # model_params.py  model parameters from the block decks
 #==============================================================================
 
+import math
+import re
+from pathlib import Path
+
 import numpy as np
 
 from vibra.waveform import WaveformError, integral, rising_edges
@@ -234,3 +238,114 @@ def rest_current(table, start, stop):
     if np.max(table["v(busy)"][(time >= start) & (time <= stop)]) > 0.5:
         raise WaveformError("the core started a conversion at rest")
     return -integral(time, table["i(vstore)"], start, stop) / (stop - start)
+
+
+#------------------------------------------------------------------------------
+# Comparator noise
+#------------------------------------------------------------------------------
+
+GAIN_COLUMNS = ["gain"]
+NOISE_COLUMNS = ["inoise_spectrum", "onoise_spectrum"]
+
+# The gain of the .noise run (output over input density) must match the
+# .ac gain within this share wherever the response is above GAIN_FLOOR of
+# its value at the lowest frequency.
+GAIN_TOLERANCE = 0.02
+GAIN_FLOOR = 1e-2
+
+PART_LINE = re.compile(r"^\s*([io]noise_total\S*)\s*=\s*(\S+)\s*$")
+
+
+def log_integral(frequency, density):
+    """Integral of density over frequency, trapezoidal in log frequency."""
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise WaveformError("the frequencies must be positive and rising")
+    weighted = density * frequency
+    return float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(np.log(frequency))))
+
+
+def referred_noise(frequency, gain, input_density):
+    """rms input-referred noise within the path's own band.
+
+    The input density (V^2/Hz) is weighted by the response |H(f) / H(f0)|^2
+    of the path from the input to the output of the noise run, f0 being the
+    lowest frequency, so that the noise counts as far as the path passes it.
+    The noise bandwidth is the integral of that weight.
+    """
+    frequency, gain, input_density = (np.asarray(values, dtype=float)
+                                      for values in (frequency, gain, input_density))
+    if not (len(frequency) == len(gain) == len(input_density)) or len(frequency) < 2:
+        raise WaveformError("frequency, gain and density differ in length")
+    if not np.all(np.isfinite(gain)) or not np.all(np.isfinite(input_density)):
+        raise WaveformError("a gain or noise density is not a finite number")
+    if np.any(gain <= 0):
+        raise WaveformError("the gain is zero or negative")
+    if np.any(input_density < 0) or not np.any(input_density > 0):
+        raise WaveformError("the noise density is negative or nowhere above zero")
+    weight = (gain / gain[0]) ** 2
+    below = np.nonzero(gain < gain[0] / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise WaveformError("the response never falls 3 dB, so its band is not in the run")
+    upper = below[0]
+    share = np.log(np.sqrt(2) * gain[upper - 1] / gain[0]) / np.log(gain[upper - 1] / gain[upper])
+    corner = float(frequency[upper - 1] * (frequency[upper] / frequency[upper - 1]) ** share)
+    return {
+        "rms_v": float(np.sqrt(log_integral(frequency, input_density * weight))),
+        "bandwidth_hz": log_integral(frequency, weight),
+        "corner_hz": corner,
+        "gain": float(gain[0]),
+    }
+
+
+def comparator_noise(ac, noise):
+    """Input-referred noise of one noise run (noise table) over the band of its .ac run."""
+    frequency = ac["time"]
+    if len(noise["time"]) != len(frequency) or not np.allclose(noise["time"], frequency, rtol=1e-6):
+        raise WaveformError("the .ac and .noise runs have different frequencies")
+    gain = ac["gain"]
+    inputs, outputs = noise["inoise_spectrum"], noise["onoise_spectrum"]
+    if np.any(inputs <= 0) or np.any(outputs < 0):
+        raise WaveformError("a noise density is zero or negative")
+    passed = gain > GAIN_FLOOR * gain[0]
+    own = np.sqrt(outputs[passed] / inputs[passed])
+    if np.any(np.abs(own / gain[passed] - 1) > GAIN_TOLERANCE):
+        raise WaveformError("the .noise gain differs from the .ac gain, so the runs do not "
+                            "look at the same path")
+    return referred_noise(frequency, gain, inputs)
+
+
+def noise_parts(path):
+    """Integrated noise of every device of a .noise run, by name; each must be a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such noise summary")
+    parts = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        match = PART_LINE.match(line)
+        if not match:
+            raise WaveformError(f"{path}: unreadable line {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise WaveformError(f"{path}: {match.group(1)} is {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise WaveformError(f"{path}: {match.group(1)} is {match.group(2)}")
+        parts[match.group(1)] = value
+    if parts.get("onoise_total", 0.0) <= 0 or "inoise_total" not in parts:
+        raise WaveformError(f"{path}: no noise totals, or no output noise")
+    return parts
+
+
+def negative_noise(parts):
+    """Share of the output noise that devices give with a negative sign, and those devices.
+
+    The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
+    lowers the total unseen. Each negative term is counted, a device and its
+    own components alike, so the share is an upper bound.
+    """
+    negative = {name: value for name, value in parts.items()
+                if name.startswith("onoise_total") and value < 0}
+    devices = sorted({name.split(".", 1)[1].rsplit(".msky130", 1)[0] for name in negative})
+    return -sum(negative.values()) / parts["onoise_total"], devices

@@ -1,13 +1,15 @@
 # Model parameters from the block decks of benches/model, written by vibra/model_bench.py
-corner        = "tt"
-storage_v     = 2.7
-detect_drop_v = 0.0806993787
-ov_knee_v     = 4.50527525
-tail_stop_ohm = 5.21062566
-inversion_k   = 0.851247515
-idle_a        = 1.01869052e-07
-load_v        = [0.5, 0.75, 1, 1.25, 1.5, 1.75, 2, 2.25, 2.5, 2.75, 3, 3.25, 3.5, 3.75, 4, 4.25, 4.5, 4.75]
-load_a        = [5.28348e-09, 6.77707e-09, 9.2474e-08, 2.15415e-08, 2.49379e-08, 2.70155e-08, 2.83932e-08, 2.95982e-08, 3.26271e-08, 2.19329e-07, 2.02133e-07, 2.27091e-07, 2.78011e-07, 3.3691e-07, 3.50594e-07, 3.47494e-07, 3.41145e-07, 3.2976e-07]
+corner         = "tt"
+storage_v      = 2.7
+detect_drop_v  = 0.0806993787
+ov_knee_v      = 4.50527525
+tail_stop_ohm  = 5.21062566
+inversion_k    = 0.851247515
+idle_a         = 1.01869052e-07
+detect_noise_v = 0.000194360008
+zcs_noise_v    = 6.26512712e-06
+load_v         = [0.5, 0.75, 1, 1.25, 1.5, 1.75, 2, 2.25, 2.5, 2.75, 3, 3.25, 3.5, 3.75, 4, 4.25, 4.5, 4.75]
+load_a         = [5.28348e-09, 6.77707e-09, 9.2474e-08, 2.15415e-08, 2.49379e-08, 2.70155e-08, 2.83932e-08, 2.95982e-08, 3.26271e-08, 2.19329e-07, 2.02133e-07, 2.27091e-07, 2.78011e-07, 3.3691e-07, 3.50594e-07, 3.47494e-07, 3.41145e-07, 3.2976e-07]
 
 [full]
 nvc_on_ohm  = 9.53192178
