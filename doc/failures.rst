@@ -432,3 +432,26 @@ Load of the rectified node left out
 Second conversion after OV
   The first model allowed a PEAK on a second rise that stayed below the
   rectifier's level. The piezo must now pass that level again.
+
+DC sweeps slow under the compatibility mode of the sign-off
+  With ngbehavior=hsa a DC sweep needed gmin stepping at most points, so a
+  500-point sweep of a comparator took 19.6 s against 0.35 s without it.
+  The noise decks find the trip by bisection with op.
+
+Noise analysis ended with no error line
+  With the input held through a very large inductor, .noise exited with
+  status 1 and printed no error, and the held node resonated at 0.07 Hz,
+  which inflated the detector noise to 3.6 mV. The hold is now quiet at the
+  decision point and its noise comes from the tracking run, and the bench
+  checks the exit status and every table.
+
+Negative device noise at 2.7 V
+  The kit's fully-on 5 V nMOS read negative thermal noise in two inverters
+  outside the comparators' signal paths, which failed every 2.7 V run. The
+  check now fails only when negative noise exceeds 1e-3 of the output noise,
+  and names the devices otherwise (3e-8 to 2e-7 here).
+
+Comparator operating point on the tripped branch
+  A plain op near the trip settled on the tripped state of the hysteretic
+  comparator. A nodeset now points it at the untripped branch, and the deck
+  checks the comparator's output before it writes its tables.
