@@ -396,6 +396,19 @@ Stimulus on the clock edge in the sequencer bench
   outcome depended on Icarus's event order. The clock edges now sit half a
   nanosecond off the stimulus grid.
 
+Kit-cell flops flipping with no clock edge in the idle bench
+  In run F the idle bench read 3607 nA at tt 2.7 V. About 0.2 ms after
+  READY, with the clock stopped, four of the sequencer's flops went from 0
+  to VDDL and two to 0.81 V within one 2 ns time step that followed a 20 us
+  step, and the half-switched cells drew 3.6 uA from VDDL. The same deck
+  flips or not with the step limit and the netlist (98.7 nA at tt 2.2 V with
+  a 20 us step, 2319 nA with 1 us), so a Newton solution jumping between the
+  states of the bistable latches is suspected. It is open (signoff/pending).
+  The flags zvs_end and zcs_end have an asynchronous set and no reset, and
+  an attempt to give them an asynchronous reset as well was refused by the
+  synthesis front end ("multiple asynchronous loads unsupported").
+
+
 3 Sequencer flow
 ================
 
