@@ -13,7 +13,7 @@ JOBS      ?= 8
 RTL       := rtl/vibra_sequencer.sv
 COSIM     := rtl/vibra_sequencer_cosim.sv
 
-.PHONY: all build rtl gl layout layout-plot flow deps test sim signoff crossings pending plots model-plots clean
+.PHONY: all build rtl gl layout layout-plot flow deps test sim signoff crossings pending plots model-plots datasheet clean
 
 all: build
 
@@ -124,3 +124,13 @@ model-plots: build deps
 	        --out $(MODEL_RUNS)/$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/plot_model.py $(MODEL_RUNS) $(TRANSISTORS) doc/plots
+
+# The datasheet's table of rows from the last whole sign-off run; RUN names
+# that run in the table's title.
+RUN ?= the last sign-off run
+
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py \
+	    --config signoff/vibra.toml --run build/signoff/vibra \
+	    --config signoff/peakdet.toml --run build/signoff/peakdet \
+	    --label "$(RUN)" --out doc/datasheet_rows.rst

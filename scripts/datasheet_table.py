@@ -22,6 +22,9 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
+# command benches whose figures come from no netlist of the core
+VIEWS = {"model": "model", "seq": "RTL", "flow": "routed"}
+
 
 class TableError(Exception):
     pass
@@ -125,7 +128,9 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def status_text(name, verdicts, pending, config_name):
+def status_text(name, verdicts, pending, config_name, stretch=False):
+    if stretch:
+        return "stretch"
     verdict = verdicts.get(name)
     if verdict is None:
         return "not run"
@@ -143,17 +148,22 @@ def build_rows(spec_rows, values, verdicts, pending, config_name):
         found = values.get(name, [])
         cells = []
         for corner in CORNERS:
-            plain = [v["value"] for v in found if v["corner"] == corner and v["sample"] is None]
-            cells.append(worst(row, plain) if plain else "")
+            here = [v["value"] for v in found if v["corner"] == corner]
+            cells.append(worst(row, here) if here else "")
         sampled = [v["value"] for v in found if v["sample"] is not None]
         if sampled:
             cells.append("%s to %s (%d)" % (figure(min(sampled)), figure(max(sampled)),
                                            len(sampled)))
         else:
             cells.append("")
-        views = sorted({v["netlist"] for v in found})
+        prefix = row.get("figure", "").split(".")[0]
+        if prefix in VIEWS:
+            views = [VIEWS[prefix]]
+        else:
+            views = sorted({v["netlist"] for v in found})
         lines.append([name, limit_text(row), row.get("unit", "")] + cells
-                     + [", ".join(views), status_text(name, verdicts, pending, config_name)])
+                     + [", ".join(views), status_text(name, verdicts, pending, config_name,
+                                                        row.get("stretch", False))])
     return lines
 
 

@@ -12,3 +12,10 @@ name = "absent"
 figure = "b.none"
 max = 1
 unit = "V"
+
+[[spec]]
+name = "gain_stretch"
+figure = "b.gain"
+min = 3.0
+unit = "ratio"
+stretch = true

@@ -7,7 +7,7 @@ synchronous electrical charge extraction (SECE) with residual charge inversion
 coil into storage. With RCI on, the charge left on the piezo is rung back
 through the same coil with the opposite sign, so that weak vibrations still
 charge the storage node. The core runs from its storage node (2.2 to 3.6 V,
-0 to 70 C) and idles at 250 nA or less.
+0 to 70 C) and is specified to idle at 250 nA or less.
 
 ## Block diagram
 
@@ -40,53 +40,62 @@ charge the storage node. The core runs from its storage node (2.2 to 3.6 V,
 
 ## Results
 
-The table gives the rows of the specification and the project's own rows.
-Each figure is the worst over the corners (tt, ss_cold, ff_hot) and, where
+The table gives the rows of the specification and the project's own rows,
+each with the worst figure over the corners (tt, ss_cold, ff_hot) and, where
 the row has samples, over its fixed-seed mismatch run. Every analog block is
 simulated from its schematic except the peak detector, which is drawn and
 simulated from its extracted netlist in every bench that holds it (view
 "extracted detector"). The sequencer runs as RTL through d_cosim, or as kit
-cells in the idle, power-up and vddl benches. No figure comes from the
-model, which is not built yet. Run D is a clean-clone `.ci/run` (section
-"Runs"); rows marked R were run again with `signoff sim` after the detector
-benches were changed to start with RESET high (commit after run D). Rows that
-are not met stand in `signoff/pending` with their reason.
+cells in the idle, power-up and vddl benches. The RCI gain comes from the
+behavioural model, whose parameters the model bench measures on the blocks
+at the same corner. Figures come from run F, a clean-clone `.ci/run` (section
+"Runs"), unless marked otherwise. `doc/datasheet.rst` gives every row at each
+corner. Rows that are not met stand in `signoff/pending` with their reason.
 
 | row | limit | figure | view, run |
 |---|---|---|---|
-| idle current, 2.7 V, 27 C, tt | at most 250 nA (160 stretch) | 102.2 nA | schematic, D |
-| efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 74.6 % tt, 73.9 % least (ff_hot) | extracted detector, D |
-| efficiency over 5 samples | 60 % | 73.7 to 74.9 % | extracted detector, D |
-| low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at every corner | extracted detector, D |
-| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 15.08 to 15.95 uW over samples; 14.50 uW least over corners (ff_hot) | extracted detector, D |
-| piezo ceiling, 0.8 to 2.0 V, RCI on and off | at most 5.0 V | 4.72 V (2.0 V, RCI on, ss_cold) | extracted detector, D |
-| detection, 0.8 to 2.0 V, 20 samples and corners | at least 92 % | 94.08 % least of 20 samples at 0.8 V (tt); 93.87 % least over corners (ff_hot, 0.8 V) | extracted detector, R |
-| detection_block (signoff/peakdet.toml) | at least 92 % | 92.81 % least (ff_hot, 0.8 V, 10 samples) | extracted, D; DRC and LVS clean |
-| bias start-up, 1 us to 10 ms ramps | at least 8 nA | 12.97 nA least | schematic, D |
-| tracking loop phase margin | at least 45 degrees | 59.2 degrees (ff_hot, 0.8 V) | schematic, D |
-| logic-rail loop phase margin | at least 45 degrees | 86.2 degrees | schematic, D |
-| sequencer bench | 0 failures | 0 | RTL in Icarus, D |
-| RCI gain, model agreement, sequencer slack and routing | 1.8; 3 points; 0 ns; 0 | not built | none |
-| coil nodes, 2.0 V (own) | at most 5.5 V | 4.72 V | extracted detector, D |
-| efficiency at 0.8 V RCI off; INV_LEN = 0 (own) | 50 %; 60 % | 62.1 %; 74.7 % | extracted detector, D |
-| inverted residual, 1.0 V, RCI on (own) | at least 1.0 V | 1.024 V (ff_hot) | extracted detector, D |
-| inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, D |
-| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.476 V (ff_hot 2.2 V) to 1.72 V; 1.53 V least over 5 samples; ss_cold 2.2 V and two samples at 3.6 V stalled (open) | schematic, D and single runs |
-| VDDL as READY rises (own) | 1.45 to 1.8 V | 1.529 to 1.716 V | schematic, D |
-| coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 2.88 mA and 39.6 mA after READY at ff_hot 3.6 V (open) | schematic, D |
-| release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | schematic, D |
-| warm start, 1.6 and 2.0 V (own) | at most 1 maximum missed | 0 at every corner | extracted detector, D and R |
-| warm start, 0.8 and 1.2 V (own) | at most 1 | no PEAK at 0.8 V (open) | extracted detector, D |
-| VHI - max(VST, VR), slow and fast (own) | -25 mV; -150 mV | -18.2 mV; -81.5 mV | schematic, D |
-| OV knee (own) | 4.0 to 4.9 V | 4.28 to 4.73 V; 4.38 to 4.67 V over 8 samples | schematic, D |
-| ZCS turn-off current and tail energy (own) | above 0; at most 7.5 nJ | 0.42 mA least; 2.79 nJ most, 2.50 nJ over 10 samples | schematic, D |
+| idle current, 2.7 V, 27 C, tt | at most 250 nA (160 stretch) | 3607 nA in run F, after kit-cell flops left their states with no clock edge (open); 102.2 nA in run D | schematic, F and D |
+| efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 74.6 % tt, 73.9 % least (ff_hot) | extracted detector, F |
+| efficiency over 5 samples | 60 % | 73.7 to 74.9 % | extracted detector, F |
+| low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at every corner | extracted detector, F |
+| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 15.08 to 15.95 uW over samples; 14.50 uW least over corners (ff_hot) | extracted detector, F |
+| piezo ceiling, 0.8 to 2.0 V, RCI on and off | at most 5.0 V | 4.72 V (2.0 V, RCI on, ss_cold) | extracted detector, F |
+| detection, 0.8 to 2.0 V, 20 samples and corners | at least 92 % | 94.08 % least of 80 runs over samples; 93.87 % least over corners (ff_hot) | extracted detector, F |
+| detection_block (signoff/peakdet.toml) | at least 92 % | 92.74 % least (ff_hot, 60 runs) | extracted, F; DRC and LVS clean |
+| bias start-up, 1 us to 10 ms ramps | at least 8 nA | 12.97 nA least | schematic, F |
+| tracking loop phase margin | at least 45 degrees | 59.2 degrees (ff_hot) | schematic, F |
+| logic-rail loop phase margin | at least 45 degrees | 86.2 degrees | schematic, F |
+| RCI gain, 1.0 V, VST 2.2 V | at least 1.8 (2.5 stretch) | 2.30 (ff_hot) to 2.42 (ss_cold) | model, F |
+| model against transistors, efficiency at tt | within 3 points | 75.00 % against 74.64 %, 0.36 points | model and extracted detector, F |
+| sequencer bench against its reference model, reset test | 0 failures | 0 | RTL in Icarus, F |
+| sequencer slack, 1 MHz, 5 % derate | 0 ns or more | setup 594.6 / 598.8 ns, hold 0.90 / 0.20 ns (slow / fast) | routed by the stock OpenROAD flow, F |
+| sequencer routing violations | 0 | 0 | routed, F |
+| coil nodes, 2.0 V (own) | at most 5.5 V | 4.72 V | extracted detector, F |
+| efficiency at 0.8 V RCI off; INV_LEN = 0 (own) | 50 %; 60 % | 62.1 %; 74.7 % | extracted detector, F |
+| inverted residual, 1.0 V, RCI on (own) | at least 1.0 V | 1.024 V (ff_hot) | extracted detector, F |
+| inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, F |
+| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | no figure: READY had not risen by the conversion or the run timed out (open) | schematic, F |
+| VDDL as READY rises (own) | 1.45 to 1.8 V | 1.579 to 1.716 V | schematic, F |
+| coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 1.18 mA and 130 mA after READY at ss_cold 3.6 V (open) | schematic, F |
+| release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | schematic, F |
+| warm start, 1.6 and 2.0 V (own) | at most 1 maximum missed | 0 at every corner | extracted detector, F |
+| warm start, 0.8 and 1.2 V (own) | at most 1 | no PEAK at 0.8 V (open) | extracted detector, F |
+| VHI - max(VST, VR), slow and fast (own) | -25 mV; -150 mV | -18.2 mV; -81.5 mV | schematic, F |
+| OV knee (own) | 4.0 to 4.9 V | 4.28 to 4.73 V; 4.38 to 4.67 V over 8 samples | schematic, F |
+| ZCS turn-off current and tail energy (own) | above 0; at most 7.5 nJ | 0.42 mA least; 2.79 nJ most, 2.50 nJ over 10 samples | schematic, F |
 
-The low-amplitude warm start, the power-up currents after READY and the
-stalled vddl runs are explained in `signoff/pending` and
-`doc/failures.rst`.
+Four planted faults (`tests/faults/`) are caught in run F: a copied diode in
+the OV stack (ov_knee_low), a boost capacitor of a direct switch drawn ten
+times too small (rci_gain, through the model), an inversion that ends one
+cycle early (sequencer bench), and a missing implant merge in the drawn
+detector (DRC of signoff/peakdet.toml).
 
-The plots below come from run A at tt (schematic, first cut). They are
-drawn by `scripts/plot_harvest.py` (`make plots`) and were not redrawn.
+The routed sequencer holds 306 cells (30 flip-flops, 75 taps, fill excluded)
+with 2,272 um^2 of cells in a 6,061 um^2 core (flow bench, run F).
+
+The plots below come from run F at tt (extracted detector). They are drawn
+by `scripts/plot_harvest.py` (`make plots`). The model's curves against
+amplitude are in `doc/plots/model_*.png` (`make model-plots`).
 
 ![harvest, RCI off](doc/plots/harvest_rci_off.png)
 ![harvest, RCI on](doc/plots/harvest_rci_on.png)
@@ -103,11 +112,11 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | A | `.ci/run` in a clean clone with an empty HOME, first cut, ending in SIGNOFF OPEN | this machine, eight cores, 52 min 10 s |
 | B | the same after comment and power-up window changes, beside the locked limits, ending in SIGNOFF OPEN | this machine, eight cores, about 61 min |
 | C | `.ci/run` of commit fa7128c in a clean clone beside the locked limits, beside other work: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra | this machine, eight cores, 102 min 51 s wall, 279 CPU min |
-| D | `.ci/run` of commit 9b16444 in a clean clone beside the locked limits with an empty HOME, nothing else running: build, 42 tests, SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (the detection rows lost five runs to the operating point of the detect bench, three vddl runs stalled past their time-out, and two pending rows were met; all mended or listed after it) | this machine, eight cores, 71 min 36 s wall, 508 CPU min |
-| R | `signoff sim` of single benches after run D: detect (tt over 20 samples, ss_cold, ff_hot), warmstart (ss_cold), signoff/peakdet.toml (SIGNOFF PASS), and the two locked harvest points at tt | this machine |
+| D | `.ci/run` of commit 9b16444 in a clean clone with an empty HOME: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (detect bench operating point, vddl stalls, two pending rows met) | this machine, eight cores, 71 min 36 s wall, 508 CPU min |
+| F | `.ci/run` of commit d1b50b1 in a clean clone with an empty HOME, beside one other simulation: build, tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF FAIL for vibra on idle_current alone outside `signoff/pending` (listed since), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 60 min 0 s wall, 335 CPU min |
 
-The final commit was not put through a whole `.ci/run` after run D; its
-changes to benches and pending rows were checked by the runs R above.
+The commits after run F change the pending list, the failure notes, the
+datasheet and its table generator, the harvest plots and this file.
 
 ### Simulation cost
 
@@ -115,7 +124,7 @@ The table gives the CPU time of one harvest run at tt (schematic, extracted
 detector), each run alone on its core of an otherwise idle eight-core
 machine, against the budget of 4 CPU minutes.
 
-| harvest point | first cut | now (run R) |
+| harvest point | first cut | now (run R of the previous record) |
 |---|---|---|
 | 2.0 V, RCI off, VST 2.7 V (efficiency) | 7 min 9 s | 5 min 36 s |
 | 1.0 V, RCI on, VST 2.2 V (main function) | about 10 min | 8 min 9 s |
@@ -126,20 +135,19 @@ bypass and reltol 5e-4; against a reltol 1e-4 reference at tt every locked
 point kept its counts, and efficiency and power stayed within 0.13 points
 and 0.27 %. Of one 1.0 V RCI-on run, 60 % of the time is spent loading
 the 731 device instances and 21 % factoring; about a quarter of the 57,000
-time points are rejected. vntol = 1e-5
-saved 7 % and was not taken.
+time points are rejected. vntol = 1e-5 saved 7 % and was not taken.
 
-Run D took 71 min 36 s against the CI aim of 30 minutes (the hard limit is
-120). Its 24 harvest runs took 228 minutes of the 508 CPU minutes, the vddl
-bench with the gate-level sequencer 77 minutes (three of its runs stalled
-until their time-out), and the power-up bench, now run to 1 ms after the
-ramp with a 1 us step, most of the rest. The vddl bench's time-out is now
-15 minutes. On a machine with fewer cores CI takes longer in proportion.
+Run F took 60 min 0 s and 335 CPU minutes against the CI aim of 30
+minutes (the hard limit is 120). The harvest runs are most of it. The model
+bench costs 71 to 80 CPU seconds per corner, the sequencer flow about 100 s,
+and the four faults 109 s. On a machine with fewer cores CI takes longer in
+proportion.
 
 ## Set-up
 
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45 (XSPICE and d_cosim), Icarus Verilog, Yosys with read_slang,
+Magic, KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
 and the sky130A kit under `$PDK_ROOT`. `signoff` is the judge of the project:
 only a last line of `SIGNOFF PASS` is a sign-off, and `SIGNOFF OPEN` means
 that all that failed stands in `signoff/pending`.
@@ -156,11 +164,16 @@ with:
     make test
 
 `make sim BENCH=harvest CORNER=tt` runs one bench at one corner while
-working, and `make plots` redraws the plots of `doc/plots` from the last
-sign-off run.
+working. `make flow` runs the sequencer through the stock OpenROAD flow
+alone, `make plots` redraws the harvest plots of `doc/plots` from the last
+sign-off run, and `make model-plots` runs the model bench at every corner
+and redraws the model's curves.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with every row at each corner.
+- `doc/model.rst`: the behavioural model, its parameters and its agreement
+  with the transistors.
 - `doc/interfaces.rst`: ports, levels and bias distribution of the blocks.
 - `doc/design_review.rst`: faults found in the plan and how each is covered.
 - `doc/failures.rst`: design failures met, with cause and fix.
