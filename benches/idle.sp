@@ -29,7 +29,11 @@ cstore vst 0 22u
 * Run
 *------------------------------------------------------------------------------
 
-.options klu method=gear maxord=2
+* A kit-cell node holds about 3 fC, under the default charge floor of the
+* truncation check (10 fC), so no flop of the sequencer limits the step.
+* The floor is cut to 0.01 fC, because at the default one the flops left
+* their states within one step, with the clock parked, and drew uA.
+.options klu method=gear maxord=2 chgtol=1e-17
 .tran 1u 20m 0 20u
 .save v(vst) i(vstore) v(busy) v(clkreq)
 

@@ -403,10 +403,15 @@ Kit-cell flops flipping with no clock edge in the idle bench
   step, and the half-switched cells drew 3.6 uA from VDDL. The same deck
   flips or not with the step limit and the netlist (98.7 nA at tt 2.2 V with
   a 20 us step, 2319 nA with 1 us), so a Newton solution jumping between the
-  states of the bistable latches is suspected. It is open (signoff/pending).
-  The flags zvs_end and zcs_end have an asynchronous set and no reset, and
-  an attempt to give them an asynchronous reset as well was refused by the
-  synthesis front end ("multiple asynchronous loads unsupported").
+  states of the bistable latches is suspected. A kit-cell node holds about
+  3 fC, under the default charge floor of the truncation check (10 fC), so
+  no flop limited the step. With the floor cut to 0.01 fC (chgtol) the run
+  F deck gives 102.2 nA at tt 2.7 V and 158.4 nA at ff_hot 3.6 V, and the
+  idle bench now carries that floor. At tt 2.2 V the core still left rest
+  (2264 nA, on the netlist before the last sequencer change), which stays
+  open. The flags zvs_end and zcs_end have an asynchronous set and no reset,
+  and an attempt to give them an asynchronous reset as well was refused by
+  the synthesis front end ("multiple asynchronous loads unsupported").
 
 
 3 Sequencer flow

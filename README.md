@@ -54,7 +54,7 @@ corner. Rows that are not met stand in `signoff/pending` with their reason.
 
 | row | limit | figure | view, run |
 |---|---|---|---|
-| idle current, 2.7 V, 27 C, tt | at most 250 nA (160 stretch) | 3607 nA in run F, after kit-cell flops left their states with no clock edge (open); 102.2 nA in run D | schematic, F and D |
+| idle current, 2.7 V, 27 C, tt | at most 250 nA (160 stretch) | 102.2 nA with the truncation check's charge floor at 0.01 fC (single run on the run F clone); 3607 nA in run F at the default floor, where kit-cell flops left their states within one time step | schematic, F and single run |
 | efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 74.6 % tt, 73.9 % least (ff_hot) | extracted detector, F |
 | efficiency over 5 samples | 60 % | 73.7 to 74.9 % | extracted detector, F |
 | low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at every corner | extracted detector, F |
@@ -113,10 +113,11 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | B | the same after comment and power-up window changes, beside the locked limits, ending in SIGNOFF OPEN | this machine, eight cores, about 61 min |
 | C | `.ci/run` of commit fa7128c in a clean clone beside the locked limits, beside other work: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra | this machine, eight cores, 102 min 51 s wall, 279 CPU min |
 | D | `.ci/run` of commit 9b16444 in a clean clone with an empty HOME: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (detect bench operating point, vddl stalls, two pending rows met) | this machine, eight cores, 71 min 36 s wall, 508 CPU min |
-| F | `.ci/run` of commit d1b50b1 in a clean clone with an empty HOME, beside one other simulation: build, tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF FAIL for vibra on idle_current alone outside `signoff/pending` (listed since), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 60 min 0 s wall, 335 CPU min |
+| F | `.ci/run` of commit d1b50b1 in a clean clone with an empty HOME, beside one other simulation: build, tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF FAIL for vibra on idle_current alone outside `signoff/pending` (the idle bench's charge floor was mended after it and the row met in a single run), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 60 min 0 s wall, 335 CPU min |
 
-The commits after run F change the pending list, the failure notes, the
-datasheet and its table generator, the harvest plots and this file.
+The commits after run F change the idle bench's charge floor, the pending
+list, the failure notes, the datasheet and its table generator, the
+harvest plots and this file.
 
 ### Simulation cost
 
