@@ -46,11 +46,14 @@ xiface vst vddl 0 vbn bias_ok vok ready rstn_l peak ov pol zvs zcs clk rci_en
 + clkreq_l busy_l reset_l boost_l arm_l clkreq busy pd_reset boost zcs_arm
 + vibra_iface
 
-* The kit-cell sequencer does not follow its RTL in a transient (it stalls
-* in WAKE or leaves TRANSFER early, depending on the time step), so the RTL
-* runs the conversion through d_cosim and the kit cells ride along on the
-* same inputs as the rail's load, with their outputs open. The RTL's
-* output buffers sit on VDDL, as in the harvest bench.
+* The kit-cell sequencer does not follow its RTL through a clocked
+* transient. At the default charge floor of the truncation check its flops
+* settle in the wrong state across clock edges (it stalls in WAKE or leaves
+* TRANSFER early), and at a floor low enough to stop that the step
+* collapses. So the RTL runs the conversion through d_cosim and the kit
+* cells ride along on the same inputs as the rail's load, with their
+* outputs open. The RTL's output buffers sit on VDDL, as in the harvest
+* bench.
 xsequencer vddl 0 clk_l rstn_l peak_l ov_l pol_l zvs_l zcs_l rci_l
 + inv_l0 inv_l1 inv_l2 inv_l3 inv_l4 inv_l5 inv_l6
 + gl_clkreq gl_busy gl_reset gl_boost gl_arm gl_s gl_x1 gl_x2 gl_pa gl_d1 gl_d2

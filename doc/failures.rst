@@ -414,6 +414,42 @@ Kit-cell flops flipping with no clock edge in the idle bench
   the synthesis front end ("multiple asynchronous loads unsupported").
 
 
+Kit-cell flops set by the solver as READY rises
+  In the power-up bench at tt 3.6 V on a 1 us ramp, READY rose in one 42 ns
+  step, and in the next 13 ns step all 28 reset flops of the kit-cell
+  sequencer went from 0 to 1 together with the clock parked and their
+  masters holding 0. No device could raise the slave nodes, and one flop
+  alone does not flip, so the solver accepted a wrong latch state: the
+  truncation check's charge floor (10 fC) lies above a kit-cell node's 2 to
+  3 fC. The state 111 (SETTLE) raised BUSY and CLKREQ and an empty
+  conversion drew mA. With the floor at 0.1 fC two flops flipped, and at
+  0.01 fC none. The power-up bench runs at 0.01 fC.
+
+Kit-cell sequencer through a clocked conversion
+  The kit-cell sequencer does not follow its RTL through a clocked
+  conversion in ngspice at any affordable setting: at the default floor a
+  state bit rises to 1.13 V at the first step after a clock edge with the
+  clock low, and at 1e-16 or below the step collapses or an 80 us deck runs
+  past 20 CPU minutes. An Icarus run of the synthesised netlist with the
+  kit's Verilog models agrees with the RTL on every cycle. The vddl bench
+  therefore keeps the RTL through d_cosim, with the kit cells as load. Open.
+
+d_cosim time error and stall in the vddl bench
+  At tt 3.6 V sample 1 the vddl bench prints "XSPICE time is behind vtime"
+  at 738.5 us on every run, and ss_cold 2.2 V stalls near 736 us, both in
+  the conversion, where d_cosim cuts a step back after an output and a
+  second cut leaves ngspice behind Icarus, which cannot step back. Moving
+  d_cosim last and raising its delay to 10 ns mended ss_cold 2.2 V but
+  stopped tt 2.2 V sample 1 with a time step too small at the ZCS edge, so
+  both were reverted. Open.
+
+Detector hold-off crowbar at 3.6 V
+  At ff_hot 3.6 V, 0.42 ms into the power-up run, the hold-off timer's slow
+  node TIMERB crosses the threshold of the HOLDN NOR gate and draws 30 to
+  40 uA for about 1 us, which fails the 20 uA bound on the storage current
+  after the ramp. It needs a Schmitt trigger there, a change to the drawn
+  detector. Open.
+
 3 Sequencer flow
 ================
 
