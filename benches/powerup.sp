@@ -36,7 +36,12 @@ vmeter vpin vst 0
 * Run
 *------------------------------------------------------------------------------
 
-.options klu method=gear maxord=2
+* A kit-cell node holds about 3 fC, under the default charge floor of the
+* truncation check (10 fC), so no flop ever limited the step. The floor is
+* cut to 0.01 fC, because at the default one a 13 ns step across READY's
+* edge let every flop of the sequencer settle in its set state with the
+* clock parked, and the empty conversion that followed drew mA.
+.options klu method=gear maxord=2 chgtol=1e-17
 .tran 0.1u {tramp + 1m} 0 1u
 .save v(vst) i(vmeter) v(xdut.ready) v(xdut.vddl) v(lx2) v(xboard.lx_mid)
 

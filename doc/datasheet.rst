@@ -305,8 +305,8 @@ holds it. The other analog blocks are not drawn yet.
 10 Not yet signed off
 =====================
 
-The rows below were missed in run F. All but the idle row, whose bench was
-mended after the run, stand in ``signoff/pending`` with their reasons. None
+The rows below were missed in run F. All but the idle row and the power-up
+coil current, whose benches were mended after the run, stand in ``signoff/pending`` with their reasons. None
 has yet had three recorded attempts, so none is declared out of reach.
 
 ============================ ===================================================
@@ -315,9 +315,10 @@ row                          state in run F
 idle_current                 3607 nA at tt 2.7 V at the default charge
                              floor; 102.2 nA with the idle bench's floor of
                              0.01 fC (single run), 2319 nA at tt 2.2 V open
-powerup_supply_current,      after READY the kit-cell sequencer started a
-powerup_coil_current         conversion with no PEAK (130 mA and 1.18 mA at
-                             ss_cold 3.6 V on a 1 us ramp)
+powerup_supply_current       4 of 12 cases over 20 uA after the ramp; the
+                             hold-off timer of the detector crowbars at 3.6 V
+                             (the coil current is met once the power-up bench
+                             runs at the lower charge floor)
 vddl_range_min, _max and     the vddl bench gave no figure: READY had not risen
 their mismatch rows          by the conversion, or the run passed its time-out
 warm_start_low               on a steady symmetric swing of 0.8 V the rectifier
@@ -328,8 +329,8 @@ warm_start_low               on a steady symmetric swing of 0.8 V the rectifier
 The power-up, logic-rail and idle misses share one suspect, the kit-cell
 sequencer's flops changing state in the simulation with no clock edge,
 because their nodes hold less charge than the truncation check's default
-floor. The idle bench runs with a lower floor; the power-up and vddl
-benches do not yet. The
+floor. The idle and power-up benches run with a lower floor. The vddl bench
+cannot, because its clocked kit cells then collapse the time step. The
 other open items are listed in ``signoff/pending``: the CPU time of the
 harvest bench (over its budget of 4 minutes), the spread of the OV knee, the
 ring of LX2 below VSS after ZCS, a piezo that vibrates while VST ramps, the

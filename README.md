@@ -76,7 +76,7 @@ corner. Rows that are not met stand in `signoff/pending` with their reason.
 | inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, F |
 | VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | no figure: READY had not risen by the conversion or the run timed out (open) | schematic, F |
 | VDDL as READY rises (own) | 1.45 to 1.8 V | 1.579 to 1.716 V | schematic, F |
-| coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 1.18 mA and 130 mA after READY at ss_cold 3.6 V (open) | schematic, F |
+| coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 0.0057 mA; 3098 uA at ff_hot 3.6 V, 4 of 12 cases over 20 uA (open) | schematic, single run of the power-up bench with the charge floor at 0.01 fC on the run F clone (run F: 1.18 mA and 130 mA) |
 | release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | schematic, F |
 | warm start, 1.6 and 2.0 V (own) | at most 1 maximum missed | 0 at every corner | extracted detector, F |
 | warm start, 0.8 and 1.2 V (own) | at most 1 | no PEAK at 0.8 V (open) | extracted detector, F |
@@ -115,9 +115,11 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | D | `.ci/run` of commit 9b16444 in a clean clone with an empty HOME: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (detect bench operating point, vddl stalls, two pending rows met) | this machine, eight cores, 71 min 36 s wall, 508 CPU min |
 | F | `.ci/run` of commit d1b50b1 in a clean clone with an empty HOME, beside one other simulation: build, tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF FAIL for vibra on idle_current alone outside `signoff/pending` (the idle bench's charge floor was mended after it and the row met in a single run), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 60 min 0 s wall, 335 CPU min |
 
-The commits after run F change the idle bench's charge floor, the pending
+The commits after run F change the charge floor of the idle and power-up
+benches, the pending
 list, the failure notes, the datasheet and its table generator, the
-harvest plots and this file.
+harvest plots and this file. The idle and power-up benches were run again
+alone on the run F clone after the change.
 
 ### Simulation cost
 
