@@ -276,9 +276,9 @@ def transfer(board, timing, conversion, storage_v, amps):
 
     With R the coil and both switches and tau = L / R, the current falls as
     i(t) = i0 exp(-t / tau) - (VST / R)(1 - exp(-t / tau)), written below
-    so that R may be zero, and the storage takes VST times its integral. ZCS trips where the drop across
-    MPA reaches its threshold, not before the comparator is armed, and MPA
-    opens zcs_delay_s later. Returns the energy into storage, the time and
+    so that R may be zero, and the storage takes VST times its integral.
+    ZCS trips where the drop across MPA reaches its threshold, not before
+    the comparator is armed, and MPA opens zcs_delay_s later. Returns the energy into storage, the time and
     the current at turn-off.
     """
     ohm = board.coil_ohm + conversion.x1_on_ohm + conversion.pa_on_ohm

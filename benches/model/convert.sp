@@ -24,6 +24,9 @@ CSTORE VST    0      22u
 VAMC   VST    VSTC   0
 VAMS   VST    VSTS   0
 
+* The logic rail only references the enable shifters here, so a source
+* through its regulator's output resistance stands in for it, as in the
+* ZCS turn-off bench.
 VLOG   LSRC   0      pwl(0 0 10u 1.6)
 RLOG   LSRC   VDDL   1k
 CLOG   VDDL   0      10p

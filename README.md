@@ -113,13 +113,15 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | B | the same after comment and power-up window changes, beside the locked limits, ending in SIGNOFF OPEN | this machine, eight cores, about 61 min |
 | C | `.ci/run` of commit fa7128c in a clean clone beside the locked limits, beside other work: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra | this machine, eight cores, 102 min 51 s wall, 279 CPU min |
 | D | `.ci/run` of commit 9b16444 in a clean clone with an empty HOME: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (detect bench operating point, vddl stalls, two pending rows met) | this machine, eight cores, 71 min 36 s wall, 508 CPU min |
+| R | `signoff sim` of single benches after run D: detect (tt over 20 samples, ss_cold, ff_hot), warmstart (ss_cold), signoff/peakdet.toml, and the two locked harvest points at tt alone for their CPU time | this machine |
 | F | `.ci/run` of commit d1b50b1 in a clean clone with an empty HOME, beside one other simulation: build, tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF FAIL for vibra on idle_current alone outside `signoff/pending` (the idle bench's charge floor was mended after it and the row met in a single run), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 60 min 0 s wall, 335 CPU min |
 
 The commits after run F change the charge floor of the idle and power-up
-benches, the pending
-list, the failure notes, the datasheet and its table generator, the
-harvest plots and this file. The idle and power-up benches were run again
-alone on the run F clone after the change.
+benches, the pending list, the failure notes, the datasheet and its table
+generator, the harvest plots and this file. The idle bench (tt) and the
+power-up bench (all 12 cases) were run again with `signoff sim` on the run
+F clone after the change. A whole `.ci/run` of the final commit was started
+at the end of the work and had not finished when this file was written.
 
 ### Simulation cost
 
@@ -127,13 +129,14 @@ The table gives the CPU time of one harvest run at tt (schematic, extracted
 detector), each run alone on its core of an otherwise idle eight-core
 machine, against the budget of 4 CPU minutes.
 
-| harvest point | first cut | now (run R of the previous record) |
+| harvest point | first cut | run R |
 |---|---|---|
 | 2.0 V, RCI off, VST 2.7 V (efficiency) | 7 min 9 s | 5 min 36 s |
 | 1.0 V, RCI on, VST 2.2 V (main function) | about 10 min | 8 min 9 s |
 
 Both are over the budget, which stays open in `signoff/pending`
-(harvest-cpu-time). The harvest deck runs with gear integration, KLU,
+(harvest-cpu-time). The harvest deck was not timed alone again after the
+sequencer change of run F. The harvest deck runs with gear integration, KLU,
 bypass and reltol 5e-4; against a reltol 1e-4 reference at tt every locked
 point kept its counts, and efficiency and power stayed within 0.13 points
 and 0.27 %. Of one 1.0 V RCI-on run, 60 % of the time is spent loading
