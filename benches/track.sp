@@ -1,48 +1,69 @@
 vibra-invert track bench
 *==============================================================================
-* track.sp  phase margin of the peak detector tracking loop
+* track.sp  phase margin of the drawn detector's tracking loop at rest
 *==============================================================================
 
 .param vdd=2.7 vin=2.0
-.param vhi={max(vdd, vin)}
 
 *------------------------------------------------------------------------------
-* Supplies and bias
+* Storage node, bias and bulk selector
 *------------------------------------------------------------------------------
 
-VSUP   VST    0      {vdd}
-VHIS   VHI    0      {vhi}
+VSUP   VSRC   0      {vdd}
+RST    VSRC   VST    0.5
+CST    VST    0      22u
+
 XBIAS  VST    0      VBN    VBP    0      IBOOST BIAS_OK vibra_bias
 
-* detector at rest, with its own filter and loop
-XPD    0      VST    VST    0      VBN    VBP    0      PEAK   vibra_peakdet
+* The coil node LX1 rests on its parked switch, about 10 ohm to VSS.
+RLX    LX1    0      10
+XBULK  VST    VR     LX1    VHI    VWS    0      VBN    vibra_bulksel
 
 *------------------------------------------------------------------------------
-* Loop under test
+* Steady input through the rectifier's output resistance
 *------------------------------------------------------------------------------
 
-* filtered input through the filter resistance
-VIN    VINS   0      {vin}
-RIN    VINS   VRF    3.2meg
-CIN    VRF    0      9.8p
+VIN    VRIN   0      dc {vin} ac 1
+RVR    VRIN   VR     4
 
-* The inductor closes the loop at DC and opens it at AC. The test signal
-* enters the inverting input through the large capacitor.
-XLOOP  VRF    RS     INN    HOLD   0      0      VHI    0      VBN    PBL    vibra_peakdet_track
-LBRK   HOLD   INN    1e9
-CINJ   INJ    INN    1
-VAC    INJ    0      dc 0 ac 1
+*------------------------------------------------------------------------------
+* Detector at rest, and its load
+*------------------------------------------------------------------------------
 
-* comparator and step detector on the shifted input and the hold
-XCMP   RS     HOLD   BELH   VHI    0      PBL    VBN    vibra_peakdet_comp
-CSTEP  HOLD   0      10f
+* RESET low through the interface driver, PEAK on the down shifter's gates
+VRS    RSRC   0      0
+RRS    RSRC   RESET  1k
+XPD    VR     VHI    VST    0      VBN    VBP    RESET  PEAK   vibra_peakdet
+CPK    PEAK   0      10f
 
-.ac dec 40 1 100meg
+* The hold-off timer is a capacitor charged by nA, so the operating point
+* can land with it empty, PRESET high and the hold tied to RS. A transient
+* leaves that state about 200 us after RESET falls, so the timer is started
+* full, as it is at every maximum.
+.nodeset v(xpd.timer)={vdd}
 
+*------------------------------------------------------------------------------
+* Loop gain from the closed loop
+*------------------------------------------------------------------------------
+
+* The loop is not broken inside the drawn block. With the hold following
+* the shifted input as H = v(hold)/v(rs) = T/(1 + T), the loop gain is
+* T = H/(1 - H).
 .control
 set num_threads=1
-run
-let lg = v(HOLD)/v(INN)
+op
+let preset = v(xpd.preset)
+let timer = v(xpd.timer)
+let offset = v(xpd.rs) - v(xpd.hold)
+let rest_offset_mv = 1000*offset
+print rest_offset_mv
+let at_rest = 0
+if preset < 0.5 and timer > 0.5*v(VST)
+  let at_rest = 1
+end
+ac dec 100 1 10meg
+let h = v(xpd.hold)/v(xpd.rs)
+let lg = h/(1 - h)
 let gdb = db(lg)
 let ph = 180/pi*cph(lg)
 let fc = -1
@@ -51,8 +72,11 @@ meas ac fc when gdb=0 fall=1
 if fc > 0
   meas ac phc find ph at=$&fc
 end
-if fc > 0 and phc > -999
-  let pm = phc - 360*floor((phc + 180)/360)
+let at_rest = op1.at_rest
+if at_rest = 1 and fc > 0 and phc > -999
+  let pm = phc + 180 - 360*floor((phc + 360)/360)
+  let fc_hz = fc
+  print fc_hz
   echo "pm_deg = $&pm"
 end
 .endc
