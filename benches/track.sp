@@ -6,12 +6,10 @@ vibra-invert track bench
 .param vdd=2.7 vin=2.0
 
 *------------------------------------------------------------------------------
-* Storage node, bias and bulk selector
+* Supply, bias and bulk selector
 *------------------------------------------------------------------------------
 
-VSUP   VSRC   0      {vdd}
-RST    VSRC   VST    0.5
-CST    VST    0      22u
+VSUP   VST    0      {vdd}
 
 XBIAS  VST    0      VBN    VBP    0      IBOOST BIAS_OK vibra_bias
 
@@ -39,8 +37,10 @@ CPK    PEAK   0      10f
 * The hold-off timer is a capacitor charged by nA, so the operating point
 * can land with it empty, PRESET high and the hold tied to RS. A transient
 * leaves that state about 200 us after RESET falls, so the timer is started
-* full, as it is at every maximum.
-.nodeset v(xpd.timer)={vdd}
+* full, as it is at every maximum. Without the filter's nodeset the
+* operating point can fail and fall back to a transient one that ends
+* before the filter has settled.
+.nodeset v(xpd.timer)={vdd} v(xpd.vrf)={vin}
 
 *------------------------------------------------------------------------------
 * Loop gain from the closed loop
@@ -57,8 +57,12 @@ let timer = v(xpd.timer)
 let offset = v(xpd.rs) - v(xpd.hold)
 let rest_offset_mv = 1000*offset
 print rest_offset_mv
+* resting state: filter settled, hold-off over, valley sink off, hold
+* just below the shifted input
+let settled = abs(v(xpd.vrf) - v(VR))
+let valley = v(xpd.valley)
 let at_rest = 0
-if preset < 0.5 and timer > 0.5*v(VST)
+if preset < 0.5 and valley < 0.5 and timer > 0.5*v(VST) and settled < 0.01 and offset > 0 and offset < 0.03
   let at_rest = 1
 end
 ac dec 100 1 10meg

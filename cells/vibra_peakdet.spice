@@ -26,8 +26,14 @@ XMFS2  NFS1   VBN    NFS2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 a
 XMFS3  NFS2   VBN    NFS3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFS4  NFS3   VBN    VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail and input pair
-XMT    TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tail of two bias units (8 nA) with a 1:1 charger, so that the charger's
+* gate NG carries the whole droop current at rest. Its pole then stays above
+* the crossover with the drawn wiring on NG, while the loop gain and the
+* 8 nA of slew into the hold are those of one unit and a 1:2 charger.
+XMT1   TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2   TAIL   PBL    VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
 * each side in two halves, drawn ABBA
 XMI1A  NA     RS     TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMI1B  NA     RS     TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -38,7 +44,7 @@ XMI2B  NB     INN    TAIL   TAIL  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 a
 * settles about 8 mV below RS and the charger is firmly off once RS turns
 * down. In weak inversion each mirror adds its threshold mismatch to the
 * tracking offset, so the units are 16 um^2 (w=4 l=4). With 4 um^2 units
-* the offset at rest spread 8.8 mV (one sigma, 20 samples at tt), now 4.8.
+* the offset at rest spread 8.8 mV (one sigma, 20 samples at tt), now 4.6.
 XMLA1  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLA2  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLA3  NA     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,10 +65,9 @@ XMPH5  NC     NA     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 a
 XMNC   NC     NC     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNG   NG     NC     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* charger mirror, 1:2
+* charger mirror, 1:1
 XMDG   NG     NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC1   HOLD   NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2   HOLD   NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC    HOLD   NG     VHI    VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold, 5 pF in four units (the kit's MIM cell stops at 30 um)
 XCH1   HOLD   VSS    sky130_fd_pr__cap_mim_m3_1 w=25 l=25

@@ -365,6 +365,12 @@ that no row names. The findings and their covers are listed below.
        at 100 V/s in the release bench, because the comparator's delay at
        small overdrive dominates
      - rows detection, detection_corners, detection_block (extracted)
+   * - F15
+     - extracted detector at rest, ff_hot, 0.8 V: 65 fF on the 35 pA
+       charger gate NG leaves the tracking loop 30 degrees
+     - medium
+     - 8 nA tail, 1:1 charger, NG in one channel
+     - track bench, extracted block, row tracking_phase_margin
 
 5 Review of the second changed plan
 ===================================

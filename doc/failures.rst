@@ -364,6 +364,31 @@ Valley sink starving the tracking loop
   detection_block runs gave no PEAK. The sink now acts only while the input
   is below the hold (VALLEY).
 
+Tracking loop of the drawn detector below 45 degrees
+  The track bench held the loop's schematic with an ideal supply and never
+  the drawn block, so it gave 59 degrees at ff_hot while the extracted
+  detector at rest gave 29 to 42 degrees over the corners and inputs (30.3
+  at ff_hot, 0.8 V). The charger mirror's gate NG carried 35 pA at rest, and
+  the layout put 65 fF of wiring on it (26 fF to NC) along a trunk over four
+  rows, so the second pole sat at the 1.3 to 2.5 kHz crossover. Scaling
+  NG's extracted capacitors showed that wiring alone would have had to fall
+  below about 16 fF for 45 degrees. The tail now has two bias units and the
+  charger is 1:1, so NG carries the whole droop current with the same loop
+  gain and slew, and the pMOS mirrors sit in the nMOS mirror row, which
+  keeps NG (35 fF extracted) and NC in one channel each. The least margin is
+  55.6 degrees (ff_hot, 0.8 V), and a loop broken at the pair's gates gives
+  54.0 there. Four tail units with a 2:1 charger gave 68.6 degrees for
+  28 nA more idle current, and three with a 3:2 charger 60.7 degrees for
+  about 17 nA more (from the branch currents, not simulated), against 9 nA
+  here. The rest offset rose about 0.3 mV, and the detection ratio at
+  ff_hot, 0.8 V went from 93.86 to 93.70 % without mismatch. These figures
+  are single signoff sim runs of the track, idle and peakdet benches,
+  extracted detector. The track bench now takes the closed loop of the
+  whole extracted block with its bias and bulk selector. Its operating
+  point once fell back to a transient one at tt, 0.8 V, which ended before
+  the supply had settled and gave 137 degrees, so the filter is started at
+  the input and no margin is printed unless the loop is at rest.
+
 2 Sequencer
 ===========
 

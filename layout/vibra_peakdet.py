@@ -65,6 +65,12 @@ TRACK_MIRROR = ["DUMMY:n:4:4:VSS"] + units(T, [
     "XMPL3", "XMPH3", "XMLA3", "XMLB3", "XMPH4", "XMPL4", "XMLB4", "XMLA4",
 ]) + ["DUMMY:n:4:4:VSS"]
 
+# The pMOS mirrors that drive the charger's gate NG share the nMOS mirror
+# row in a well of their own, so that NG and NC each stay in one channel and
+# need no trunk. NG carries about 70 pA at rest, and its wiring sets the
+# tracking loop's second pole.
+CHARGER = units(T, ["XMNC", "XMNG", "XMDG", "XMC"])
+
 # Mirror-symmetric but for the odd cross-coupled pair in the middle, whose
 # centroids then sit 0.06 of a unit pitch either side of the centre.
 COMP_LOAD = ["DUMMY:n:2:2:VSS"] + units(C, [
@@ -83,7 +89,7 @@ COMP_OUT = units(C, ["XMOA1", "XMOB1", "XMOB2", "XMOA2", "XMOA3", "XMOB3", "XMOB
 # detection ratio.
 ROWS = [
     ("res", ["FILTER"]),
-    ("mos", units(T, ["XMPB", "XMT", "XMNC", "XMNG", "XMDG", "XMC1", "XMC2"])
+    ("mos", units(T, ["XMPB", "XMT1", "XMT2"])
      + units(C, ["XMT", "XMOP", "XMOO"])),
     ("mos", COMP_PAIR + ["|"] + TRACK_PAIR),
     ("shared", COMP_LOAD),
@@ -91,7 +97,7 @@ ROWS = [
      + units(C, ["XMK1", "XMK2", "XMK3", "XMK4"])
      + units(T, ["XMPBS1", "XMPBS2", "XMPBS3", "XMPBS4", "XMF",
                  "XMFS1", "XMFS2", "XMFS3", "XMFS4", "XMRH", "XMPS"])),
-    ("mos", TRACK_MIRROR),
+    ("mos", TRACK_MIRROR + ["|"] + CHARGER),
     ("mos", units(T, ["XMD%d" % i for i in range(1, 11)])),
     ("mos", ["XMBP1", "XMBP2", "XMTU1", "XMTU2", "XMTU3", "XMTU4", "XMTIP",
              "XMH1P", "XMH2P", "XMH3P", "XMP1P", "XMP2P", "XMSU1", "XMSU2",

@@ -25,6 +25,11 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # command benches whose figures come from no netlist of the core
 VIEWS = {"model": "model", "seq": "RTL", "flow": "routed"}
 
+# The track bench's loop lies wholly inside the drawn detector. The run
+# lists its netlist as schematic because the bias and bulk selector that
+# feed the block are.
+VIEWS["track"] = "extracted"
+
 
 class TableError(Exception):
     pass

@@ -19,7 +19,7 @@ def rows(run="run"):
     found = {}
     for line in text.splitlines():
         cells = line.split()
-        if cells and cells[0] in ("gain_low", "drop_high", "absent"):
+        if cells and cells[0] in ("gain_low", "drop_high", "absent", "loop_margin"):
             found[cells[0]] = line
     return found
 
@@ -54,6 +54,12 @@ def test_verdicts_are_copied_and_pending_marked():
 
 def test_views_are_listed():
     assert "extracted, schematic" in rows()["gain_low"]
+
+
+def test_track_bench_is_listed_as_extracted():
+    line = rows()["loop_margin"]
+    assert " extracted " in line and "schematic" not in line
+    assert " 71.3 " in line and " 68.6 " in line
 
 
 def test_garbled_value_fails():

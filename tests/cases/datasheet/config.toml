@@ -19,3 +19,9 @@ figure = "b.gain"
 min = 3.0
 unit = "ratio"
 stretch = true
+
+[[spec]]
+name = "loop_margin"
+figure = "track.pm_deg"
+min = 45
+unit = "deg"
