@@ -131,10 +131,10 @@ storage voltages of each corner.
 parameter             tt      tt      ss_cold ss_cold ff_hot  ff_hot
 storage (V)           2.2     2.7     2.2     2.7     2.2     2.7
 ===================== ======= ======= ======= ======= ======= =======
-dV at PEAK (mV)       78.7    80.7    78.5    77.9    79.6    82.5
-OV knee (V)           4.48    4.51    4.72    4.74    4.22    4.24
-idle (nA)             98.8    101.9   83.8    86.9    134.6   140.2
-VR load at 3 V (nA)   193     202     172     179     286     322
+dV at PEAK (mV)       79.7    83.0    81.7    81.5    81.4    85.2
+OV knee (V)           4.49    4.50    4.72    4.74    4.22    4.24
+idle (nA)             107.6   111.3   90.9    94.7    146.2   152.4
+VR load at 3 V (nA)   201     212     180     186     297     312
 R_NVC (ohm)           8.89    9.53    8.91    9.58    9.04    9.66
 R_S (ohm)             2.96    2.28    3.05    2.23    3.03    2.42
 R_MNX2 (ohm)          4.35    3.56    4.19    3.40    4.72    3.90
@@ -149,7 +149,7 @@ V_D (V)               0.70    0.72    0.77    0.80    0.63    0.64
 k                     0.840   0.851   0.841   0.853   0.835   0.847
 control, TAIL (nC)    0.73    0.74    0.72    0.65    0.82    0.86
 control, INVERT (nC)  0.48    0.47    0.46    0.38    0.57    0.59
-detector noise (uV)   195     194     169     168     227     226
+detector noise (uV)   186     182     158     157     210     210
 ZCS noise (uV)        7.2     6.3     6.0     5.7     9.6     7.5
 ===================== ======= ======= ======= ======= ======= =======
 
@@ -159,8 +159,8 @@ corner. R_NVC is 12.7 to 14.7 ohm in the rci = 1 deck, which starts lower.
 3 Figures
 =========
 
-The figures below come from the model, 2026-12-22 runs of the model bench
-with its noise decks, ``signoff sim signoff/vibra.toml model`` at each
+The figures below come from the model, 2026-12-23 runs of the model bench
+with its noise decks, made after the tracking-loop change of run H, ``signoff sim signoff/vibra.toml model`` at each
 corner and both storage voltages, one core each. The rows judge
 ``rci_gain`` at 2.2 V and ``eta_pct`` at 2.7 V (tt only for the efficiency
 row); the other column is for the plots.
@@ -169,46 +169,45 @@ row); the other column is for the plots.
 corner     RCI gain, 1.0 V, VST 2.2 V        efficiency, 2.0 V, RCI off,     CPU per corner
                                              VST 2.7 V
 ========== ================================ =============================== ==============
-tt         2.361 (15.57 over 6.60 uW)       75.00 %                         80 s
-ss_cold    2.421 (16.10 over 6.65 uW)       75.42 %                         78 s
-ff_hot     2.298 (14.71 over 6.40 uW)       74.25 %                         71 s
+tt         2.366 (15.52 over 6.56 uW)       74.85 %                         72 s
+ss_cold    2.428 (15.99 over 6.58 uW)       75.22 %                         72 s
+ff_hot     2.304 (14.62 over 6.35 uW)       74.06 %                         69 s
 ========== ================================ =============================== ==============
 
 The RCI gain meets the specification's 1.8 at every corner and misses the
 2.5 stretch. The CPU time is that of the block decks of both storage
-voltages, of which the two noise decks take 1.9 to 2.4 s at each. The rest
+voltages, of which the two noise decks take 1.9 to 2.3 s at each. The rest
 of a run, the model with the noise estimate of section 4 and signoff's own
 set-up, takes about 3 s.
 
-The transistor figures of the harvest bench (run D, schematic with the
+The transistor figures of the harvest bench (run H, schematic with the
 extracted detector) are compared below with the model at the same points.
-At tt the model's efficiency is 0.36 points above the transistors' 74.64 %,
+At tt the model's efficiency is 0.20 points above the transistors' 74.65 %,
 against the 3 point goal.
 
 ========= ====== ===== ====== ========== ========== =========== ===========
 corner    VST    VP0   RCI    eta model  eta trans.  P model     P trans.
 ========= ====== ===== ====== ========== ========== =========== ===========
-tt        2.7    2.0   off    75.00 %    74.64 %     29.96 uW    29.81 uW
-ss_cold   2.7    2.0   off    75.42 %    75.20 %     30.26 uW    30.13 uW
-ff_hot    2.7    2.0   off    74.25 %    73.89 %     29.36 uW    29.22 uW
-tt        2.2    1.0   on     62.09 %    62.18 %     15.57 uW    15.74 uW
-ss_cold   2.2    1.0   on     61.24 %    61.75 %     16.10 uW    16.45 uW
-ff_hot    2.2    1.0   on     62.66 %    61.84 %     14.71 uW    14.50 uW
-tt        2.7    0.8   off    64.66 %    62.05 %     3.90 uW     3.88 uW
-tt        2.7    0.8   on     56.07 %    55.44 %     11.26 uW    11.17 uW
-ss_cold   2.2    0.8   on     55.75 %    55.99 %     11.07 uW    11.20 uW
-tt        2.7    2.0   on     73.09 %    75.50 %     32.27 uW    36.64 uW
-ss_cold   2.2    2.0   on     71.92 %    74.25 %     34.94 uW    39.45 uW
+tt        2.7    2.0   off    74.85 %    74.65 %     29.85 uW    29.78 uW
+ss_cold   2.7    2.0   off    75.22 %    75.07 %     30.12 uW    30.04 uW
+ff_hot    2.7    2.0   off    74.06 %    73.75 %     29.28 uW    29.13 uW
+tt        2.2    1.0   on     61.94 %    62.02 %     15.52 uW    15.68 uW
+ss_cold   2.2    1.0   on     60.98 %    61.58 %     15.99 uW    16.37 uW
+ff_hot    2.2    1.0   on     62.43 %    61.57 %     14.62 uW    14.40 uW
+tt        2.7    0.8   off    none       61.33 %     -0.54 uW    3.82 uW
+tt        2.7    0.8   on     55.76 %    55.07 %     11.17 uW    11.07 uW
+ss_cold   2.2    0.8   on     55.41 %    55.87 %     10.97 uW    11.16 uW
+tt        2.7    2.0   on     72.99 %    75.41 %     32.23 uW    36.76 uW
+ss_cold   2.2    2.0   on     71.84 %    74.22 %     34.94 uW    39.65 uW
 ========= ====== ===== ====== ========== ========== =========== ===========
 
-At 2.0 V with RCI on, OV and PEAK conversions take turns in the transistors as
-in the model, with peaks of 4.51 to 4.53 V and 3.25 to 3.29 V in the
-transistors and 4.51 and 3.31 V in the model at tt. The
-harvest bench counts half-waves 4 to 6, two OV and one PEAK, while the model
-averages one of each. Weighted as the bench counts, the model gives 910 nJ
-against 916 nJ at tt and 979 against 986 nJ at ss_cold. At 0.8 V with RCI
-off the power agrees but the model's steady-state peak is lower, so its
-efficiency reads 2.6 points high.
+At 2.0 V with RCI on, OV and PEAK conversions take turns in the transistors
+as in the model. The harvest bench counts half-waves 4 to 6, two OV and one
+PEAK, while the model averages one of each, so the two differ by about 2.4
+points there. At 0.8 V with RCI off the model, whose detector drop is now
+83 mV at tt, 2.7 V, extracts nothing (section 5), while the transistors
+deliver 3.82 uW. The model's peak at 2.0 V with RCI on is 4.51 V at tt
+against 4.53 V in the transistors.
 
 The loss shares of one half-wave at 2.0 V, RCI off, tt, 2.7 V are given below
 as shares of 0.5 CP Vpk^2.
@@ -216,19 +215,19 @@ as shares of 0.5 CP Vpk^2.
 =========================================== =======
 loss                                        share
 =========================================== =======
-detector drop before EXTRACT                4.3 %
-EXTRACT (piezo, coil, NVC, S, MNX2)         8.2 %
+detector drop before EXTRACT                4.5 %
+EXTRACT (piezo, coil, NVC, S, MNX2)         8.1 %
 TAIL (piezo, coil, direct pair)             6.5 %
-TRANSFER (coil, MNX1, MPA)                  4.6 %
+TRANSFER (coil, MNX1, MPA)                  4.5 %
 ZCS early trip through the body diode       0.1 %
 control charge                              0.6 %
-idle current                                0.7 %
-delivered                                   75.0 %
+idle current                                0.8 %
+delivered                                   74.8 %
 =========================================== =======
 
 The loss shares of one half-wave at 1.0 V, RCI on, tt, 2.2 V are given below
 in the same way, as the model bench prints them from the tt parameters at
-2.2 V. Of the 209.0 nJ on the piezo at the 2.98 V peak, the piezo keeps the
+2.2 V. Of the 208.8 nJ on the piezo at the 2.98 V peak, the piezo keeps the
 inverted residual of 1.11 V into the next half-wave, which is listed as
 kept. INVERT loses 0.5 CP v^2 (1 - k^2) in the direct pair, the coil and
 the piezo.
@@ -236,25 +235,25 @@ the piezo.
 =========================================== =======
 loss                                        share
 =========================================== =======
-detector drop before EXTRACT                5.3 %
+detector drop before EXTRACT                5.4 %
 EXTRACT (piezo, coil, NVC, S, MNX2)         7.6 %
 TRANSFER (coil, MNX1, MPA)                  3.7 %
 ZCS early trip through the body diode       0.1 %
 INVERT (piezo, coil, direct pair)           5.8 %
 control charge                              0.5 %
 idle current                                0.9 %
-delivered                                   62.1 %
+delivered                                   61.9 %
 inverted residual kept on the piezo         14.0 %
 =========================================== =======
 
 The plots ``doc/plots/model_tt.png``, ``model_ss_cold.png`` and
 ``model_ff_hot.png`` draw the model's efficiency at 2.7 V and its output
 power and RCI gain at 2.2 V against amplitude from 0.5 to 2.5 V, with the
-transistor figures of run D marked where their storage voltage matches.
+transistor figures of run H marked where their storage voltage matches.
 ``make model-plots`` runs the bench at every corner and redraws them from
 ``build/signoff/vibra/spec/values.csv``, or from the folder of harvest runs
 given as ``TRANSISTORS``. The plots in ``doc/plots`` were drawn from the run
-above and the harvest runs of run D. Above about 1.7 V with RCI on, OV
+above and the harvest runs of run H. Above about 1.7 V with RCI on, OV
 conversions cap the power, which flattens the curves and takes the gain down
 to about 1.
 
@@ -298,12 +297,12 @@ threshold noise has two independent parts, which add in quadrature.
   branch it holds before PEAK. Nearer the trip the positive feedback of its
   cross-coupled loads raises the gain and narrows the band, and the stage
   stops following the input. At PEAK a 2.0 V half-wave falls at about
-  210 V/s, and at tt the path's corner of 4.3 kHz lets the input move 7.8 mV
+  210 V/s, and at tt the path's corner of 4.3 kHz lets the input move 7.9 mV
   in one time constant. The bench fails where this lag exceeds the 15 mV
   margin, so the band that decides PEAK is no wider than the one measured
   and the figure is an upper estimate. The same deck run by hand at tt,
-  2.2 V (2026-12-22) gave 127 and 93 uV for the path at 10 and 5 mV,
-  against 156 uV at 15 mV.
+  2.2 V (2026-12-22, before the tracking-loop change) gave 127 and 93 uV
+  for the path at 10 and 5 mV, against 156 uV at 15 mV.
 
 The slow part of the follower's and filter's noise is counted in both
 parts, although it cancels between the peak and PEAK, which also reads high.
@@ -333,7 +332,7 @@ in its output.
 4.3 Figures
 -----------
 
-The noise figures of the model bench runs of 2026-12-22 (tt, ss_cold and
+The noise figures of the model bench runs of 2026-12-23 (tt, ss_cold and
 ff_hot, at both storage voltages) are listed below, from the schematics of
 the bias block, the detector's loop and comparator, and ZCS. The detector's
 figures are in VR and ZCS's across MPA, with each noise bandwidth.
@@ -341,16 +340,16 @@ figures are in VR and ZCS's across MPA, with each noise bandwidth.
 ========= ====== ============ ================= ================= ================
 corner    VST    detector     comparator path   hold              ZCS
 ========= ====== ============ ================= ================= ================
-tt        2.2    195 uV       156 uV, 5.5 kHz   117 uV, 3.1 kHz   7.2 uV, 79 kHz
-tt        2.7    194 uV       156 uV, 5.6 kHz   117 uV, 3.2 kHz   6.3 uV, 63 kHz
-ss_cold   2.2    169 uV       133 uV, 4.4 kHz   104 uV, 2.4 kHz   6.0 uV, 52 kHz
-ss_cold   2.7    168 uV       133 uV, 4.4 kHz   103 uV, 2.5 kHz   5.7 uV, 47 kHz
-ff_hot    2.2    227 uV       181 uV, 7.1 kHz   137 uV, 4.1 kHz   9.6 uV, 137 kHz
-ff_hot    2.7    226 uV       180 uV, 7.1 kHz   137 uV, 4.2 kHz   7.5 uV, 96 kHz
+tt        2.2    186 uV       160 uV, 5.6 kHz   94 uV, 2.8 kHz    7.2 uV, 79 kHz
+tt        2.7    182 uV       156 uV, 5.6 kHz   94 uV, 2.9 kHz    6.3 uV, 63 kHz
+ss_cold   2.2    158 uV       133 uV, 4.4 kHz   84 uV, 2.2 kHz    6.0 uV, 52 kHz
+ss_cold   2.7    157 uV       133 uV, 4.4 kHz   84 uV, 2.3 kHz    5.7 uV, 47 kHz
+ff_hot    2.2    210 uV       181 uV, 7.1 kHz   108 uV, 3.7 kHz   9.6 uV, 137 kHz
+ff_hot    2.7    210 uV       180 uV, 7.1 kHz   107 uV, 3.7 kHz   7.5 uV, 96 kHz
 ========= ====== ============ ================= ================= ================
 
-Against the detector's drop of about 80 mV and the 5.6 mV of ZCS, the noise
-is 0.3 % and 0.1 % of the threshold.
+Against the detector's drop of about 83 mV and the 5.6 mV of ZCS, the noise
+is 0.2 % and 0.1 % of the threshold.
 
 4.4 Effect on the figures
 -------------------------
@@ -376,14 +375,14 @@ rows' conditions is listed below, from the same runs.
 corner    efficiency, 2.0 V, RCI off,    output power, 1.0 V, RCI on,        RCI gain,
           VST 2.7 V: mean, spread        VST 2.2 V: mean, spread             mean
 ========= ============================== =================================== ==============
-tt        -3.6e-7, 0.0080 points         +0.03 pW, 5.4 nW                    -9e-8
-ss_cold   -2.9e-7, 0.0069 points         +0.09 pW, 4.8 nW                    -7e-8
-ff_hot    -4.6e-7, 0.0094 points         +0.6 pW, 6.0 nW                     -4e-8
+tt        -3.4e-7, 0.0075 points         +0.43 pW, 5.1 nW                    -3e-8
+ss_cold   -2.8e-7, 0.0065 points         -0.18 pW, 4.5 nW                    -1e-7
+ff_hot    -4.2e-7, 0.0087 points         +0.66 pW, 5.6 nW                    -1e-8
 ========= ============================== =================================== ==============
 
 The printed ``rci_gain`` and ``eta_pct`` stay the nominal figures. With the
 noise they would move by under 1e-6 points and 1e-6 of the gain, far below
-the model's 0.36 point agreement with the transistors. The transistor
+the model's 0.20 point agreement with the transistors. The transistor
 figures of the harvest bench, against which the model is compared, are
 noiseless because ngspice's devices are silent in transient, so the
 nominal figure is the one that compares with them.
@@ -408,7 +407,7 @@ The model leaves out the following, each with its size where it is known.
   stand-in moves the enables 20 ns after ZVS and ZCS, and its enables come
   from ideal sources through 1 kohm, so their gate charge is not in the
   control charge. The rest deck holds the sequencer as RTL, so the leakage of
-  its kit cells is left out (101.9 against 102.2 nA of the idle bench at tt).
+  its kit cells is left out (111.3 against 111.6 nA of the idle bench at tt).
 - The source's movement during a conversion, except for the phase at which
   the piezo is released, the 30 pF across the coil, and the energy of the
   coil node capacitances.

@@ -45,55 +45,57 @@ each with the worst figure over the corners (tt, ss_cold, ff_hot) and, where
 the row has samples, over its fixed-seed mismatch run. Every analog block is
 simulated from its schematic except the peak detector, which is drawn and
 simulated from its extracted netlist in every bench that holds it (view
-"extracted detector"). The sequencer runs as RTL through d_cosim, or as kit
-cells in the idle, power-up and vddl benches. The RCI gain comes from the
-behavioural model, whose parameters the model bench measures on the blocks
-at the same corner. Figures come from run F, a clean-clone `.ci/run` (section
-"Runs"), unless marked otherwise. `doc/datasheet.rst` gives every row at each
-corner. Rows that are not met stand in `signoff/pending` with their reason.
+"extracted detector"). The tracking loop lies wholly inside the drawn
+detector, so its row is given as extracted. The sequencer runs as RTL
+through d_cosim, or as kit cells in the idle, power-up and vddl benches. The
+RCI gain comes from the behavioural model, whose parameters the model bench
+measures on the blocks at the same corner. Figures come from run H, a
+clean-clone `.ci/run` (section "Runs"). `doc/datasheet.rst` gives every row
+at each corner. Rows that are not met stand in `signoff/pending` with their
+reason.
 
 | row | limit | figure | view, run |
 |---|---|---|---|
-| idle current, 2.7 V, 27 C, tt | at most 250 nA (160 stretch) | 102.2 nA with the truncation check's charge floor at 0.01 fC (single run on the run F clone); 3607 nA in run F at the default floor, where kit-cell flops left their states within one time step | schematic, F and single run |
-| efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 74.6 % tt, 73.9 % least (ff_hot) | extracted detector, F |
-| efficiency over 5 samples | 60 % | 73.7 to 74.9 % | extracted detector, F |
-| low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at every corner | extracted detector, F |
-| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 15.08 to 15.95 uW over samples; 14.50 uW least over corners (ff_hot) | extracted detector, F |
-| piezo ceiling, 0.8 to 2.0 V, RCI on and off | at most 5.0 V | 4.72 V (2.0 V, RCI on, ss_cold) | extracted detector, F |
-| detection, 0.8 to 2.0 V, 20 samples and corners | at least 92 % | 94.08 % least of 80 runs over samples; 93.87 % least over corners (ff_hot) | extracted detector, F |
-| detection_block (signoff/peakdet.toml) | at least 92 % | 92.74 % least (ff_hot, 60 runs) | extracted, F; DRC and LVS clean |
-| bias start-up, 1 us to 10 ms ramps | at least 8 nA | 12.97 nA least | schematic, F |
-| tracking loop phase margin | at least 45 degrees | 59.2 degrees (ff_hot) | schematic, F |
-| logic-rail loop phase margin | at least 45 degrees | 86.2 degrees | schematic, F |
-| RCI gain, 1.0 V, VST 2.2 V | at least 1.8 (2.5 stretch) | 2.30 (ff_hot) to 2.42 (ss_cold) | model, F |
-| model against transistors, efficiency at tt | within 3 points | 75.00 % against 74.64 %, 0.36 points | model and extracted detector, F |
-| sequencer bench against its reference model, reset test | 0 failures | 0 | RTL in Icarus, F |
-| sequencer slack, 1 MHz, 5 % derate | 0 ns or more | setup 594.6 / 598.8 ns, hold 0.90 / 0.20 ns (slow / fast) | routed by the stock OpenROAD flow, F |
-| sequencer routing violations | 0 | 0 | routed, F |
-| coil nodes, 2.0 V (own) | at most 5.5 V | 4.72 V | extracted detector, F |
-| efficiency at 0.8 V RCI off; INV_LEN = 0 (own) | 50 %; 60 % | 62.1 %; 74.7 % | extracted detector, F |
-| inverted residual, 1.0 V, RCI on (own) | at least 1.0 V | 1.024 V (ff_hot) | extracted detector, F |
-| inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, F |
-| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | no figure: READY had not risen by the conversion or the run timed out (open) | schematic, F |
-| VDDL as READY rises (own) | 1.45 to 1.8 V | 1.579 to 1.716 V | schematic, F |
-| coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 0.0057 mA; 3098 uA at ff_hot 3.6 V, 4 of 12 cases over 20 uA (open) | schematic, single run of the power-up bench with the charge floor at 0.01 fC on the run F clone (run F: 1.18 mA and 130 mA) |
-| release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | schematic, F |
-| warm start, 1.6 and 2.0 V (own) | at most 1 maximum missed | 0 at every corner | extracted detector, F |
-| warm start, 0.8 and 1.2 V (own) | at most 1 | no PEAK at 0.8 V (open) | extracted detector, F |
-| VHI - max(VST, VR), slow and fast (own) | -25 mV; -150 mV | -18.2 mV; -81.5 mV | schematic, F |
-| OV knee (own) | 4.0 to 4.9 V | 4.28 to 4.73 V; 4.38 to 4.67 V over 8 samples | schematic, F |
-| ZCS turn-off current and tail energy (own) | above 0; at most 7.5 nJ | 0.42 mA least; 2.79 nJ most, 2.50 nJ over 10 samples | schematic, F |
+| idle current, 2.7 V, 27 C, tt | at most 250 nA (160 stretch) | 111.6 nA | schematic with extracted detector, H |
+| efficiency, 2.0 V, RCI off, VST 2.7 V | 70 % tt, 60 % every corner | 74.7 % tt, 73.8 % least (ff_hot) | extracted detector, H |
+| efficiency over 5 samples | 60 % | 74.6 to 75.5 % | extracted detector, H |
+| low amplitude, 0.8 V, RCI on | 3 extractions, 0 false | 3 and 0 at every corner | extracted detector, H |
+| main function, 1.0 V, RCI on, VST 2.2 V | 15 uW tt over 5 samples, 12 uW every corner | 15.28 to 16.10 uW over samples; 14.40 uW least over corners (ff_hot) | extracted detector, H |
+| piezo ceiling, 0.8 to 2.0 V, RCI on and off | at most 5.0 V | 4.74 V (2.0 V, RCI on, ss_cold) | extracted detector, H |
+| detection, 0.8 to 2.0 V, 20 samples and corners | at least 92 % | 93.27 % least of 80 runs over samples; 93.69 % least over corners (ff_hot) | extracted detector, H |
+| detection_block (signoff/peakdet.toml) | at least 92 % | 92.86 % least (ff_hot, 60 runs) | extracted, H; DRC and LVS clean |
+| bias start-up, 1 us to 10 ms ramps | at least 8 nA | 12.97 nA least | schematic, H |
+| tracking loop phase margin, at rest, VR 0.8, 2.0 and 4.8 V | at least 45 degrees | 55.6 degrees least (ff_hot, 0.8 V); 59.0 tt, 62.4 ss_cold | extracted, H |
+| logic-rail loop phase margin | at least 45 degrees | 86.2 degrees | schematic, H |
+| RCI gain, 1.0 V, VST 2.2 V | at least 1.8 (2.5 stretch) | 2.30 (ff_hot) to 2.43 (ss_cold) | model, H |
+| model against transistors, efficiency at tt | within 3 points | 74.85 % against 74.65 %, 0.20 points | model and extracted detector, H |
+| sequencer bench against its reference model, reset test | 0 failures | 0 | RTL in Icarus, H |
+| sequencer slack, 1 MHz, 5 % derate | 0 ns or more | setup 594.6 / 598.8 ns, hold 0.90 / 0.20 ns (slow / fast) | routed by the stock OpenROAD flow, H |
+| sequencer routing violations | 0 | 0 | routed, H |
+| coil nodes, 2.0 V (own) | at most 5.5 V | 4.73 V | extracted detector, H |
+| efficiency at 0.8 V RCI off; INV_LEN = 0 (own) | 50 %; 60 % | 61.3 %; 74.7 % | extracted detector, H |
+| inverted residual, 1.0 V, RCI on (own) | at least 1.0 V | 1.024 V (ff_hot) | extracted detector, H |
+| inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, H |
+| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.535 to 1.719 V over corners; no figure in any mismatch sample (open) | schematic with extracted detector, H |
+| VDDL as READY rises (own) | 1.45 to 1.8 V | 1.579 to 1.716 V | schematic, H |
+| coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 0.00086 mA; 1937 uA at ff_hot 3.6 V, 5 of 12 cases over 20 uA (open) | schematic with extracted detector, H |
+| release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | extracted detector, H |
+| warm start, 1.6 and 2.0 V (own) | at most 1 maximum missed | 1 at tt (1.6 V, release at a maximum), 0 in the other 11 cases | extracted detector, H |
+| warm start, 0.8 and 1.2 V (own) | at most 1 | no PEAK at 0.8 V (open) | extracted detector, H |
+| VHI - max(VST, VR), slow and fast (own) | -25 mV; -150 mV | -19.4 mV; -110.3 mV | schematic, H |
+| OV knee (own) | 4.0 to 4.9 V | 4.28 to 4.73 V; 4.38 to 4.67 V over 8 samples | schematic, H |
+| ZCS turn-off current and tail energy (own) | above 0; at most 7.5 nJ | 0.42 mA least; 2.79 nJ most, 2.50 nJ over 10 samples | schematic, H |
 
-Four planted faults (`tests/faults/`) are caught in run F: a copied diode in
+Four planted faults (`tests/faults/`) are caught in run H: a copied diode in
 the OV stack (ov_knee_low), a boost capacitor of a direct switch drawn ten
 times too small (rci_gain, through the model), an inversion that ends one
 cycle early (sequencer bench), and a missing implant merge in the drawn
 detector (DRC of signoff/peakdet.toml).
 
 The routed sequencer holds 306 cells (30 flip-flops, 75 taps, fill excluded)
-with 2,272 um^2 of cells in a 6,061 um^2 core (flow bench, run F).
+with 2,272 um^2 of cells in a 6,061 um^2 core (flow bench, run H).
 
-The plots below come from run F at tt (extracted detector). They are drawn
+The plots below come from run H at tt (extracted detector). They are drawn
 by `scripts/plot_harvest.py` (`make plots`). The model's curves against
 amplitude are in `doc/plots/model_*.png` (`make model-plots`).
 
@@ -101,7 +103,7 @@ amplitude are in `doc/plots/model_*.png` (`make model-plots`).
 ![harvest, RCI on](doc/plots/harvest_rci_on.png)
 
 The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
-93,590 um^2, picture by `make layout-plot`).
+92,781 um^2, picture by `make layout-plot`).
 
 ![drawn peak detector](doc/plots/peakdet_layout.png)
 
@@ -115,13 +117,12 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | D | `.ci/run` of commit 9b16444 in a clean clone with an empty HOME: SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra (detect bench operating point, vddl stalls, two pending rows met) | this machine, eight cores, 71 min 36 s wall, 508 CPU min |
 | R | `signoff sim` of single benches after run D: detect (tt over 20 samples, ss_cold, ff_hot), warmstart (ss_cold), signoff/peakdet.toml, and the two locked harvest points at tt alone for their CPU time | this machine |
 | F | `.ci/run` of commit d1b50b1 in a clean clone with an empty HOME, beside one other simulation: build, tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF FAIL for vibra on idle_current alone outside `signoff/pending` (the idle bench's charge floor was mended after it and the row met in a single run), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 60 min 0 s wall, 335 CPU min |
+| H | `.ci/run` of commit 495915d (the tracking-loop change of the detector) in a clean clone with an empty HOME, beside one other simulation for its first 25 minutes: build, 162 tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF OPEN for vibra (51 of 55 rows met, the four misses in `signoff/pending`), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 38 min 57 s wall, 287 CPU min |
 
-The commits after run F change the charge floor of the idle and power-up
-benches, the pending list, the failure notes, the datasheet and its table
-generator, the harvest plots and this file. The idle bench (tt) and the
-power-up bench (all 12 cases) were run again with `signoff sim` on the run
-F clone after the change. A whole `.ci/run` of the final commit was started
-at the end of the work and had not finished when this file was written.
+The commits after run H change the pending list (the vddl corner rows, met
+in run H, are out of it), the datasheet, its table, the model's document
+with its plots (model bench at every corner after run H), the other plots
+and this file.
 
 ### Simulation cost
 
@@ -136,18 +137,19 @@ machine, against the budget of 4 CPU minutes.
 
 Both are over the budget, which stays open in `signoff/pending`
 (harvest-cpu-time). The harvest deck was not timed alone again after the
-sequencer change of run F. The harvest deck runs with gear integration, KLU,
-bypass and reltol 5e-4; against a reltol 1e-4 reference at tt every locked
-point kept its counts, and efficiency and power stayed within 0.13 points
-and 0.27 %. Of one 1.0 V RCI-on run, 60 % of the time is spent loading
-the 731 device instances and 21 % factoring; about a quarter of the 57,000
-time points are rejected. vntol = 1e-5 saved 7 % and was not taken.
+sequencer change of run F or the detector change of run H. The harvest deck
+runs with gear integration, KLU, bypass and reltol 5e-4; against a reltol
+1e-4 reference at tt every locked point kept its counts, and efficiency and
+power stayed within 0.13 points and 0.27 %. Of one 1.0 V RCI-on run, 60 % of
+the time is spent loading the 731 device instances and 21 % factoring; about
+a quarter of the 57,000 time points are rejected. vntol = 1e-5 saved 7 % and
+was not taken.
 
-Run F took 60 min 0 s and 335 CPU minutes against the CI aim of 30
-minutes (the hard limit is 120). The harvest runs are most of it. The model
-bench costs 71 to 80 CPU seconds per corner, the sequencer flow about 100 s,
-and the four faults 109 s. On a machine with fewer cores CI takes longer in
-proportion.
+Run H took 38 min 57 s and 287 CPU minutes against the CI aim of 30
+minutes (the hard limit is 120), and run F 60 min 0 s and 335 CPU minutes.
+The harvest runs are most of it. The model bench costs 71 to 80 CPU seconds
+per corner, the sequencer flow about 100 s, and the four faults 109 s (run
+F). On a machine with fewer cores CI takes longer in proportion.
 
 ## Set-up
 
