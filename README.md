@@ -122,7 +122,8 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 The commits after run H change the pending list (the vddl corner rows, met
 in run H, are out of it), the datasheet, its table, the model's document
 with its plots (model bench at every corner after run H), the other plots
-and this file.
+and this file, and add a test of the track bench's margin on ideal loops of
+known margin (tests/test_track_bench.py).
 
 ### Simulation cost
 
