@@ -321,7 +321,9 @@ powerup_supply_current       5 of 12 cases over 20 uA after the ramp, 1937 uA
 vddl_range_min_mismatch and  the vddl bench gave no figure in any sample: no
 vddl_range_max_mismatch      conversion was found at 2.2 V, and the 3.6 V runs
                              passed their time-out (the corner rows gave 1.535
-                             to 1.719 V)
+                             to 1.719 V); in run J of the same circuit the
+                             3.6 V samples met (1.709 to 1.734 V) and four of
+                             five 2.2 V samples gave 1.516 to 1.557 V
 warm_start_low               on a steady symmetric swing of 0.8 V the rectifier
                              barely conducts and no PEAK comes; a start
                              conversion or a watchdog is not built

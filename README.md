@@ -76,7 +76,7 @@ reason.
 | efficiency at 0.8 V RCI off; INV_LEN = 0 (own) | 50 %; 60 % | 61.3 %; 74.7 % | extracted detector, H |
 | inverted residual, 1.0 V, RCI on (own) | at least 1.0 V | 1.024 V (ff_hot) | extracted detector, H |
 | inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, H |
-| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.535 to 1.719 V over corners; no figure in any mismatch sample (open) | schematic with extracted detector, H |
+| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.535 to 1.719 V over corners (H, J); over samples, 1.709 to 1.734 V at 3.6 V and 1.516 to 1.557 V in 4 of 5 at 2.2 V in run J, none in run H (2.2 V open) | schematic with extracted detector, H and J |
 | VDDL as READY rises (own) | 1.45 to 1.8 V | 1.579 to 1.716 V | schematic, H |
 | coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 0.00086 mA; 1937 uA at ff_hot 3.6 V, 5 of 12 cases over 20 uA (open) | schematic with extracted detector, H |
 | release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | extracted detector, H |
@@ -118,12 +118,14 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | R | `signoff sim` of single benches after run D: detect (tt over 20 samples, ss_cold, ff_hot), warmstart (ss_cold), signoff/peakdet.toml, and the two locked harvest points at tt alone for their CPU time | this machine |
 | F | `.ci/run` of commit d1b50b1 in a clean clone with an empty HOME, beside one other simulation: build, tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF FAIL for vibra on idle_current alone outside `signoff/pending` (the idle bench's charge floor was mended after it and the row met in a single run), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 60 min 0 s wall, 335 CPU min |
 | H | `.ci/run` of commit 495915d (the tracking-loop change of the detector) in a clean clone with an empty HOME, beside one other simulation for its first 25 minutes: build, 162 tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF OPEN for vibra (51 of 55 rows met, the four misses in `signoff/pending`), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 38 min 57 s wall, 287 CPU min |
+| J | `.ci/run` of commit 71ea3c9 (docs and a test after run H) in a clean clone with an empty HOME: 167 tests, SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra only because vddl_range_max_mismatch, met in all 5 samples, still stood in `signoff/pending` (taken out after); every other figure equal to run H | this machine, eight cores, 35 min 52 s wall, 270 CPU min |
 
 The commits after run H change the pending list (the vddl corner rows, met
 in run H, are out of it), the datasheet, its table, the model's document
 with its plots (model bench at every corner after run H), the other plots
 and this file, and add a test of the track bench's margin on ideal loops of
-known margin (tests/test_track_bench.py).
+known margin (tests/test_track_bench.py). After run J the row
+vddl_range_max_mismatch, met there, left the pending list.
 
 ### Simulation cost
 
@@ -146,8 +148,9 @@ the time is spent loading the 731 device instances and 21 % factoring; about
 a quarter of the 57,000 time points are rejected. vntol = 1e-5 saved 7 % and
 was not taken.
 
-Run H took 38 min 57 s and 287 CPU minutes against the CI aim of 30
-minutes (the hard limit is 120), and run F 60 min 0 s and 335 CPU minutes.
+Run J took 35 min 52 s and 270 CPU minutes against the CI aim of 30
+minutes (the hard limit is 120), run H 38 min 57 s and 287 CPU minutes, and
+run F 60 min 0 s and 335 CPU minutes.
 The harvest runs are most of it. The model bench costs 71 to 80 CPU seconds
 per corner, the sequencer flow about 100 s, and the four faults 109 s (run
 F). On a machine with fewer cores CI takes longer in proportion.
