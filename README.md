@@ -119,6 +119,7 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | F | `.ci/run` of commit d1b50b1 in a clean clone with an empty HOME, beside one other simulation: build, tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF FAIL for vibra on idle_current alone outside `signoff/pending` (the idle bench's charge floor was mended after it and the row met in a single run), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 60 min 0 s wall, 335 CPU min |
 | H | `.ci/run` of commit 495915d (the tracking-loop change of the detector) in a clean clone with an empty HOME, beside one other simulation for its first 25 minutes: build, 162 tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF OPEN for vibra (51 of 55 rows met, the four misses in `signoff/pending`), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 38 min 57 s wall, 287 CPU min |
 | J | `.ci/run` of commit 71ea3c9 (docs and a test after run H) in a clean clone with an empty HOME: 167 tests, SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra only because vddl_range_max_mismatch, met in all 5 samples, still stood in `signoff/pending` (taken out after); every other figure equal to run H | this machine, eight cores, 35 min 52 s wall, 270 CPU min |
+| K | `.ci/run` of commit 45ca5e5 in a clean clone with an empty HOME: 167 tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF OPEN for vibra (52 of 55 rows met, the three misses in `signoff/pending`), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 35 min 7 s wall, 264 CPU min |
 
 The commits after run H change the pending list (the vddl corner rows, met
 in run H, are out of it), the datasheet, its table, the model's document
@@ -148,9 +149,9 @@ the time is spent loading the 731 device instances and 21 % factoring; about
 a quarter of the 57,000 time points are rejected. vntol = 1e-5 saved 7 % and
 was not taken.
 
-Run J took 35 min 52 s and 270 CPU minutes against the CI aim of 30
-minutes (the hard limit is 120), run H 38 min 57 s and 287 CPU minutes, and
-run F 60 min 0 s and 335 CPU minutes.
+Run K, of the last commit before this file's run notes, took 35 min 7 s and
+264 CPU minutes against the CI aim of 30 minutes (the hard limit is 120),
+run J 35 min 52 s, run H 38 min 57 s and run F 60 min 0 s.
 The harvest runs are most of it. The model bench costs 71 to 80 CPU seconds
 per corner, the sequencer flow about 100 s, and the four faults 109 s (run
 F). On a machine with fewer cores CI takes longer in proportion.
