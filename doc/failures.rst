@@ -389,6 +389,15 @@ Tracking loop of the drawn detector below 45 degrees
   the supply had settled and gave 137 degrees, so the filter is started at
   the input and no margin is printed unless the loop is at rest.
 
+Warm start missed after the valley sink's overshoot (open)
+  After the tracking-loop change, the warmstart bench at tt, 1.6 V with the
+  release at a maximum missed the next maximum, where it had missed none.
+  The valley sink pulled the hold 85 mV below the shifted input before the
+  comparator let VALLEY fall, and RISE fell to -0.18 V at that edge, so the
+  following rise never reached the 0.45 V step. The warm_start row allows
+  one miss and is met. Arming that tolerates the overshoot is not built
+  (signoff/pending, warmstart-arming-race).
+
 2 Sequencer
 ===========
 

@@ -76,7 +76,7 @@ reason.
 | efficiency at 0.8 V RCI off; INV_LEN = 0 (own) | 50 %; 60 % | 61.3 %; 74.7 % | extracted detector, H |
 | inverted residual, 1.0 V, RCI on (own) | at least 1.0 V | 1.024 V (ff_hot) | extracted detector, H |
 | inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, H |
-| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.535 to 1.719 V over corners (H, J); over samples, 1.709 to 1.734 V at 3.6 V and 1.516 to 1.557 V in 4 of 5 at 2.2 V in run J, none in run H (2.2 V open) | schematic with extracted detector, H and J |
+| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.535 to 1.719 V over corners (H, J); over samples, 1.709 to 1.734 V at 3.6 V and 1.516 to 1.557 V in 4 of 5 at 2.2 V in runs J and K, none in run H (2.2 V open) | schematic with extracted detector, H, J and K |
 | VDDL as READY rises (own) | 1.45 to 1.8 V | 1.579 to 1.716 V | schematic, H |
 | coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 0.00086 mA; 1937 uA at ff_hot 3.6 V, 5 of 12 cases over 20 uA (open) | schematic with extracted detector, H |
 | release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | extracted detector, H |
@@ -126,7 +126,9 @@ in run H, are out of it), the datasheet, its table, the model's document
 with its plots (model bench at every corner after run H), the other plots
 and this file, and add a test of the track bench's margin on ideal loops of
 known margin (tests/test_track_bench.py). After run J the row
-vddl_range_max_mismatch, met there, left the pending list.
+vddl_range_max_mismatch, met there, left the pending list. The datasheet's
+table of rows comes from run K, whose figures equal run H's but for the
+logic-rail mismatch rows.
 
 ### Simulation cost
 
