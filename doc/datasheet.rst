@@ -326,9 +326,12 @@ warm_start_low               on a steady symmetric swing of 0.8 V the rectifier
                              conversion or a watchdog is not built
 ============================ ===================================================
 
-The logic-rail bench does not repeat from run to run on the same circuit.
-In run H every mismatch sample at 2.2 V and 3.6 V gave no figure, while in
-runs J and K the 3.6 V samples met the row (1.709 to 1.734 V).
+The logic-rail bench's runs that gave no figure in run H and in run L had
+passed a time-out of 5 minutes, shorter than the 5.0 to 5.2 CPU minutes of a
+run; with 15 minutes every run of the bench finished (run V). The miss of
+sample 1 at 2.2 V repeats: the kit-cell flip-flops of the sequencer's two end
+flags, which have no reset, sit between states while the clock is stopped,
+draw 1.5 uA from VDDL, and hold READY low.
 
 The power-up and logic-rail misses and the idle bench's outcome away from
 the row share one suspect, the kit-cell sequencer's flops changing state in

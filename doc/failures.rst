@@ -304,15 +304,19 @@ Right-half-plane pole with a matched boost cap
   unwrapped phase. The bench now withholds the figure unless both margins
   lie between 0 and 180 degrees.
 
-VDDL bench runs stalling (open)
+VDDL bench runs stalling
   In run D the vddl bench at ss_cold 2.2 V and two mismatch samples at tt
   3.6 V had not finished after 30 minutes, where the other runs took 5 to 7
-  minutes with the same 1 us step ceiling. The runs were not examined
-  further. The bench's time-out is now 15 minutes, so a stall costs less
-  CI time, and the rows stand open. In run E one sample at tt 2.2 V, which
-  had passed in run D, ended at 0.74 ms with the d_cosim error "XSPICE time
-  is behind vtime" from the RTL sequencer, so the bench does not give the
-  same outcome from run to run.
+  minutes with the same 1 us step ceiling. The bench's time-out was then set
+  to 5 minutes on the belief that signoff's patience tripled it, but no
+  patience was set, so every run had 5 minutes while a run takes 5.0 to 5.2
+  CPU minutes alone at tt 3.6 V (three runs by hand of sample 1, which gave
+  the same figures each time, 1.592 and 1.723 V). Under CI's load the 3.6 V
+  samples passed the time-out in run H and 4 of 5 did in the CI run of
+  commit 2cf1beb, while they met the row in runs J and K. The time-out is
+  now 15 minutes. The outcome changed from run to run through the machine's
+  load, not through the circuit or the solver. Real stalls remain, see the
+  next notes.
 
 VDDL bench ending before READY
   At ss, 0 C and 3.6 V READY rose at 441 us, after the vddl bench's 400 us
@@ -468,14 +472,46 @@ Kit-cell sequencer through a clocked conversion
   kit's Verilog models agrees with the RTL on every cycle. The vddl bench
   therefore keeps the RTL through d_cosim, with the kit cells as load. Open.
 
-d_cosim time error and stall in the vddl bench
+d_cosim time error and stall in the vddl bench (open)
   At tt 3.6 V sample 1 the vddl bench prints "XSPICE time is behind vtime"
-  at 738.5 us on every run, and ss_cold 2.2 V stalls near 736 us, both in
-  the conversion, where d_cosim cuts a step back after an output and a
-  second cut leaves ngspice behind Icarus, which cannot step back. Moving
-  d_cosim last and raising its delay to 10 ns mended ss_cold 2.2 V but
-  stopped tt 2.2 V sample 1 with a time step too small at the ZCS edge, so
-  both were reverted. Open.
+  from the RTL sequencer, at 462.6 us in three runs by hand, and then goes
+  on and gives its figures. Runs that do stall hold the step near its floor
+  of 1e-17 s at the ZVS edge (720.0 us): ss_cold 2.2 V with the netlist of
+  the next note crept from 720.020 to 720.023 us in a minute. Moving d_cosim
+  last and raising its delay to 10 ns mended ss_cold 2.2 V but stopped tt
+  2.2 V sample 1 with a time step too small at the ZCS edge, so both were
+  reverted. A netlist with the end flags preset (next note) and d_cosim
+  stalled at ss_cold 2.2 V past the 15 minute time-out, and tt 2.2 V sample
+  5 was stopped after 12 minutes. With the RTL replaced by the same
+  synthesised netlist as XSPICE gates in ngspice's own event queue (a
+  generator from the kit's Liberty functions), 5 of 16 runs stalled with 1
+  ns bridges and 3 of 16 with 10 ns bridges, at the ZVS edge or a clock edge
+  after it, and ff_hot 3.6 V fell to 1.458 V for 1 us after ZVS. During the
+  stall the kit-cell copy's set gate of the ZVS flag moved with the bridges,
+  so the copy, which does not follow the RTL across edges (note above), is
+  the suspect. The generator, the preset and the bench change are kept
+  unlanded on the branch wip-vddl-event-gates. Open.
+
+End flags of the sequencer left between states at power-up (open)
+  In mismatch sample 1 at tt 2.2 V the vddl bench found no conversion
+  because READY never rose. The rail's load grew with VDDL to 1.5 uA, where
+  samples 2 to 5 drew 11 nA; the regulator carried it only with VDDL 8 mV
+  under VREF (1.512 against 1.520 V), so VOK fell at 280 us, before the
+  READY delay had run out, and the delay restarted with nothing to hold it.
+  The load was the kit-cell copy of the two end flags, ZVS_END and ZCS_END:
+  their flip-flops (dfstp) have no reset, so with the clock stopped their
+  internal nodes sat at 0.6 to 0.9 V, a balance that implicit integration
+  over 1 us steps holds and that silicon would leave within nanoseconds.
+  Both flags are read only in their own states and cleared by the first
+  clock edge outside them, so the undefined state does not reach an output.
+  Clearing or presetting both flags while RST_N is low gave 1.555 to 1.568 V
+  for sample 1 in three runs. A clear needs two asynchronous controls, which
+  Yosys's slang front end does not read, or an asynchronous load, which the
+  stock flow does not map; a preset is one asynchronous set, which the kit
+  and the stock flow map (sequencer bench 0 failures, flow routed with no
+  violation). The preset netlist stalled other vddl runs (note above), so it
+  is not landed. The idle bench's runs that stopped with the rail low may
+  share the cause; they were not run again. Open.
 
 Detector hold-off crowbar at 3.6 V
   At ff_hot 3.6 V, 0.42 ms into the power-up run, the hold-off timer's slow

@@ -76,7 +76,7 @@ reason.
 | efficiency at 0.8 V RCI off; INV_LEN = 0 (own) | 50 %; 60 % | 61.3 %; 74.7 % | extracted detector, H |
 | inverted residual, 1.0 V, RCI on (own) | at least 1.0 V | 1.024 V (ff_hot) | extracted detector, H |
 | inversion ratio and current (own) | 0.8; 2.8 mA | 0.833; 2.98 mA | schematic, H |
-| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.535 to 1.719 V over corners (H, J); over samples, 1.709 to 1.734 V at 3.6 V and 1.516 to 1.557 V in 4 of 5 at 2.2 V in runs J and K, none in run H (2.2 V open) | schematic with extracted detector, H, J and K |
+| VDDL under the clocked gate-level load (own) | 1.45 to 1.8 V | 1.535 to 1.719 V over corners (H, J, V); over samples, 1.709 to 1.734 V at 3.6 V and 1.516 to 1.557 V in 4 of 5 at 2.2 V (J, K, V; sample 1 at 2.2 V gives no conversion, open) | schematic with extracted detector, H, J, K and V |
 | VDDL as READY rises (own) | 1.45 to 1.8 V | 1.579 to 1.716 V | schematic, H |
 | coil and storage current at power-up, ramp end plus 1 ms (own) | 0.1 mA; 20 uA | 0.00086 mA; 1937 uA at ff_hot 3.6 V, 5 of 12 cases over 20 uA (open) | schematic with extracted detector, H |
 | release after inversion, quiet (own) | 0 fires | 0 over 20 samples and corners | extracted detector, H |
@@ -120,6 +120,8 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | H | `.ci/run` of commit 495915d (the tracking-loop change of the detector) in a clean clone with an empty HOME, beside one other simulation for its first 25 minutes: build, 162 tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF OPEN for vibra (51 of 55 rows met, the four misses in `signoff/pending`), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 38 min 57 s wall, 287 CPU min |
 | J | `.ci/run` of commit 71ea3c9 (docs and a test after run H) in a clean clone with an empty HOME: 167 tests, SIGNOFF PASS for peakdet, SIGNOFF FAIL for vibra only because vddl_range_max_mismatch, met in all 5 samples, still stood in `signoff/pending` (taken out after); every other figure equal to run H | this machine, eight cores, 35 min 52 s wall, 270 CPU min |
 | K | `.ci/run` of commit 45ca5e5 in a clean clone with an empty HOME: 167 tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF OPEN for vibra (52 of 55 rows met, the three misses in `signoff/pending`), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 35 min 7 s wall, 264 CPU min |
+| L | the project's CI of commit 2cf1beb (docs after run K), as its record shows: SIGNOFF FAIL for vibra, because 4 of the 5 vddl_range_max_mismatch samples passed the vddl bench's 5 minute time-out; 51 of 55 rows met, the other three misses those of run K, all in `signoff/pending` | the project's CI, 40 min 41 s |
+| V | `signoff sim signoff/vibra.toml vddl` with the 15 minute time-out, every corner and sample of the bench (16 runs, 8 at a time), after run L: all rows met but vddl_range_min_mismatch (no figure in sample 1 at tt 2.2 V); three runs by hand of sample 1 at tt 3.6 V, 5.0 to 5.2 CPU min each, with equal figures | this machine, eight cores, 12 min 6 s wall, 84 CPU min |
 
 The commits after run H change the pending list (the vddl corner rows, met
 in run H, are out of it), the datasheet, its table, the model's document
@@ -129,6 +131,10 @@ known margin (tests/test_track_bench.py). After run J the row
 vddl_range_max_mismatch, met there, left the pending list. The datasheet's
 table of rows comes from run K, whose figures equal run H's but for the
 logic-rail mismatch rows.
+
+After run L the vddl bench's time-out went from 5 to 15 minutes
+(signoff/vibra.toml), because its runs take 5.0 to 5.2 CPU minutes alone;
+the circuits are unchanged.
 
 ### Simulation cost
 
