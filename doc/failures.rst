@@ -489,8 +489,14 @@ d_cosim time error and stall in the vddl bench (open)
   after it, and ff_hot 3.6 V fell to 1.458 V for 1 us after ZVS. During the
   stall the kit-cell copy's set gate of the ZVS flag moved with the bridges,
   so the copy, which does not follow the RTL across edges (note above), is
-  the suspect. The generator, the preset and the bench change are kept
-  unlanded on the branch wip-vddl-event-gates. Open.
+  the suspect. The trapezoid rule in place of gear on the same two netlists
+  (preset flags; d_cosim or the XSPICE gates with 10 ns bridges) left
+  ss_cold 3.6 V past 11 minutes with d_cosim, and moved the rail's minimum
+  at ff_hot 2.2 V to 1.492 V (d_cosim) and 1.327 V at 700.011 us (XSPICE
+  gates), where gear gives 1.548 V (d_cosim) and 1.551 V (XSPICE gates, 1 ns
+  bridges), so the bench's minimum depends on the integration method as
+  well; it was not examined further. The generator, the preset and the bench
+  change are kept unlanded on the branch wip-vddl-event-gates. Open.
 
 End flags of the sequencer left between states at power-up (open)
   In mismatch sample 1 at tt 2.2 V the vddl bench found no conversion
