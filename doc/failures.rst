@@ -495,8 +495,9 @@ d_cosim time error and stall in the vddl bench (open)
   at ff_hot 2.2 V to 1.492 V (d_cosim) and 1.327 V at 700.011 us (XSPICE
   gates), where gear gives 1.548 V (d_cosim) and 1.551 V (XSPICE gates, 1 ns
   bridges), so the bench's minimum depends on the integration method as
-  well; it was not examined further. The generator, the preset and the bench
-  change are kept unlanded on the branch wip-vddl-event-gates. Open.
+  well; it was not examined further. The generator (a d_lut for each output
+  function and a d_dff for each flip-flop of the Liberty, with its tests),
+  the preset and the bench change were not landed. Open.
 
 End flags of the sequencer left between states at power-up (open)
   In mismatch sample 1 at tt 2.2 V the vddl bench found no conversion
