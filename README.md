@@ -122,6 +122,7 @@ The peak detector is drawn by `layout/vibra_peakdet.py` (`make layout`,
 | K | `.ci/run` of commit 45ca5e5 in a clean clone with an empty HOME: 167 tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF OPEN for vibra (52 of 55 rows met, the three misses in `signoff/pending`), faults 3 of 3, goals 2 of 2 | this machine, eight cores, 35 min 7 s wall, 264 CPU min |
 | L | the project's CI of commit 2cf1beb (docs after run K), as its record shows: SIGNOFF FAIL for vibra, because 4 of the 5 vddl_range_max_mismatch samples passed the vddl bench's 5 minute time-out; 51 of 55 rows met, the other three misses those of run K, all in `signoff/pending` | the project's CI, 40 min 41 s |
 | V | `signoff sim signoff/vibra.toml vddl` with the 15 minute time-out, every corner and sample of the bench (16 runs, 8 at a time), after run L: all rows met but vddl_range_min_mismatch (no figure in sample 1 at tt 2.2 V); three runs by hand of sample 1 at tt 3.6 V, 5.0 to 5.2 CPU min each, with equal figures | this machine, eight cores, 12 min 6 s wall, 84 CPU min |
+| M | `.ci/run` of commit 39af304 (the 15 minute time-out of the vddl bench, notes) in a clean clone with an empty HOME: 167 tests, SIGNOFF PASS for peakdet (faults 1 of 1), SIGNOFF OPEN for vibra (52 of 55 rows met, the three misses in `signoff/pending`), faults 3 of 3, goals 2 of 2, exit 0; the vddl bench's 16 runs took 74 min of run time in all, the harvest bench's 24 runs 191 min | this machine, eight cores, 47 min 54 s wall, 366 CPU min |
 
 The commits after run H change the pending list (the vddl corner rows, met
 in run H, are out of it), the datasheet, its table, the model's document
@@ -157,9 +158,12 @@ the time is spent loading the 731 device instances and 21 % factoring; about
 a quarter of the 57,000 time points are rejected. vntol = 1e-5 saved 7 % and
 was not taken.
 
-Run K, of the last commit before this file's run notes, took 35 min 7 s and
-264 CPU minutes against the CI aim of 30 minutes (the hard limit is 120),
-run J 35 min 52 s, run H 38 min 57 s and run F 60 min 0 s.
+Run M, of the last commit before this file's run notes, took 47 min 54 s
+and 366 CPU minutes against the CI aim of 30 minutes (the hard limit is
+120), run K 35 min 7 s and 264 CPU minutes, run J 35 min 52 s, run H 38 min
+57 s and run F 60 min 0 s. Why run M took 100 CPU minutes more than run
+K, with the same circuits and benches, was not found; the harvest-cpu-time
+item of `signoff/pending` stands open.
 The harvest runs are most of it. The model bench costs 71 to 80 CPU seconds
 per corner, the sequencer flow about 100 s, and the four faults 109 s (run
 F). On a machine with fewer cores CI takes longer in proportion.
