@@ -502,7 +502,7 @@ d_cosim time error and stall in the vddl bench (open)
 End flags of the sequencer left between states at power-up (open)
   In mismatch sample 1 at tt 2.2 V the vddl bench found no conversion
   because READY never rose. The rail's load grew with VDDL to 1.5 uA, where
-  samples 2 to 5 drew 11 nA; the regulator carried it only with VDDL 8 mV
+  sample 2 drew 11 to 13 nA; the regulator carried it only with VDDL 8 mV
   under VREF (1.512 against 1.520 V), so VOK fell at 280 us, before the
   READY delay had run out, and the delay restarted with nothing to hold it.
   The load was the kit-cell copy of the two end flags, ZVS_END and ZCS_END:
